@@ -1,0 +1,58 @@
+# Decks written by the command benches.
+
+namespace eval ::deck {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# A project file with its project includes read in and $ROOT filled, as the sign-off command
+# does for its own decks. Kit model lines never occur in these files.
+proc ::deck::inline {path {depth 0}} {
+    variable root
+    if {$depth > 8} {
+        error "includes nest too deep at $path"
+    }
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [string map [list {$ROOT} $root] [read $handle]]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.inc\w*\s+['\"]?([^'\"\s]+)} $line -> name]} {
+            set other [file join [file dirname $path] $name]
+            lappend lines "* from $name" [inline $other [expr {$depth + 1}]]
+        } elseif {[regexp -nocase {^\s*\.end\s*$} $line]} {
+            continue
+        } else {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+proc ::deck::write {path title parts} {
+    set handle [open $path w]
+    puts $handle "* $title"
+    foreach part $parts {
+        puts $handle $part
+    }
+    puts $handle ".end"
+    close $handle
+}
+
+# A batch run whose log must hold no error line.
+proc ::deck::run {deck log} {
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on [file tail $deck]: $message (see $log)"
+    }
+    set handle [open $log r]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
+        }
+    }
+    return $lines
+}

@@ -1,0 +1,74 @@
+import pytest
+
+from tcl import TclError, run
+
+
+def measure(script):
+    return run(script, "bench/lib/measure.tcl")
+
+
+def test_ideal_code_centre_and_ends():
+    assert measure("puts [measure::ideal_code 0.0 1.0]") == "128"
+    assert measure("puts [measure::ideal_code -0.95 1.0]") == "6"
+    assert measure("puts [measure::ideal_code 0.95 1.0]") == "249"
+    assert measure("puts [measure::ideal_code -1.2 1.0]") == "0"
+    assert measure("puts [measure::ideal_code 1.0 1.0]") == "255"
+
+
+def test_ideal_code_sign_and_span():
+    assert measure("puts [measure::ideal_code 0.4071 1.0]") == "180"
+    assert measure("puts [measure::ideal_code -0.4071 1.0]") == "75"
+    # Half the reference span doubles the gain.
+    assert measure("puts [measure::ideal_code 0.4071 0.5]") == "232"
+
+
+def test_transition_distance():
+    assert float(measure("puts [measure::transition_distance -0.95 1.0]")) == pytest.approx(0.4)
+    assert float(measure("puts [measure::transition_distance 0.6786 1.0]")) == pytest.approx(0.1392, abs=1e-3)
+
+
+def test_code_is_msb_first():
+    assert measure("puts [measure::code {1 1 0 0 0 0 0 0}]") == "192"
+    assert measure("puts [measure::code {0 0 0 0 0 0 1 1}]") == "3"
+
+
+@pytest.mark.parametrize("bits", ["{1 0 1}", "{1 0 1 0 1 0 1 x}", "{1 0 1 0 1 0 1 2}"])
+def test_code_rejects_garbled_bits(bits):
+    with pytest.raises(TclError):
+        measure(f"puts [measure::code {bits}]")
+
+
+TABLE = """
+set rows {}
+# 1 V for 4 ns, 0 V for 4 ns, edges of 0.1 ns, a period of 8 ns
+foreach {t v} {0 1.8 3.95 1.8 4.05 0 7.95 0 8.05 1.8 11.95 1.8 12.05 0 16 0} { lappend rows [list [expr {$t*1e-9}] $v] }
+"""
+
+
+def test_decisions_read_at_offset():
+    assert measure(TABLE + "puts [measure::decisions $rows 0 8e-9 2 2e-9 1.8]") == "1 1"
+    assert measure(TABLE + "puts [measure::decisions $rows 0 8e-9 2 6e-9 1.8]") == "0 0"
+    assert measure(TABLE + "puts [measure::decisions $rows 2e-9 4e-9 3 0 1.8]") == "1 0 1"
+
+
+def test_decisions_reject_midlevel_and_outside():
+    with pytest.raises(TclError, match="neither"):
+        measure(TABLE + "puts [measure::decisions $rows 0 8e-9 1 4e-9 1.8]")
+    with pytest.raises(TclError, match="outside"):
+        measure(TABLE + "puts [measure::decisions $rows 0 8e-9 3 2e-9 1.8]")
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.0 0.5\n 1e-9 0.7\n")
+    assert measure(f"puts [measure::at [measure::read_table {good} 2] 0.5e-9]") == "0.6"
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 0.5\n 1e-9 nan\n")
+    with pytest.raises(TclError, match="not a number"):
+        measure(f"measure::read_table {garbled} 2")
+    short = tmp_path / "short.txt"
+    short.write_text(" 0.0 0.5\n 1e-9\n")
+    with pytest.raises(TclError, match="columns"):
+        measure(f"measure::read_table {short} 2")
+    with pytest.raises(TclError, match="no waveform file"):
+        measure(f"measure::read_table {tmp_path / 'missing.txt'} 2")
