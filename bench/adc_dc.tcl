@@ -14,6 +14,7 @@ comparator::close [dict get $trimmed handle]
 set code [dict get $trimmed code]
 puts "trim_code = $code"
 puts "noise_uv = [format %.1f [expr {[dict get $trimmed sigma] * 1e6}]]"
+puts "trim_unresolved = [dict get $trimmed unresolved]"
 
 # CONVERSIONS
 set inputs [converter::dc_inputs]

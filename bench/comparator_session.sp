@@ -14,10 +14,11 @@ Vtrim2 TRIM2 0 0
 Vtrim1 TRIM1 0 0
 Vtrim0 TRIM0 0 0
 
-* Differential input and the estimated input noise, one seeded draw a cycle, changing at the
-* start of each reset. The session sets vvd and scales the noise through enoise's gain.
-Vvd vd 0 0
-Vnoise noise_unit 0 dc 0 trrandom(2 8n 0 1m 0)
+* Differential input and the estimated input noise, one seeded draw a cycle. The draws change
+* 1 ns into each reset, because a step on the clock edge itself stalls the time step.
+* The session sets vvd and scales the noise through enoise's gain.
+Vvd vd 0 pwl(0 0 1n 0)
+Vnoise noise_unit 0 dc 0 trrandom(2 8n 1n 1m 0)
 Enoise inp_noisy cm noise_unit 0 0
 Einp inp_source inp_noisy vd 0 0.5
 Einn inn_source cm vd 0 -0.5

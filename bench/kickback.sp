@@ -4,8 +4,8 @@
 .include ../netlist/mayarc_core.spice
 
 * PARAMETERS
-* 2 mV at the top plates under the MSB trial, allowing for their attenuation
-.param vd=-2.15m
+* 2 mV at the top plates under the MSB trial: their parasitics attenuate the input to 0.77
+.param vd=-2.6m
 
 * FORCE
 Vvdda VDDA 0 {vdd}
@@ -40,10 +40,10 @@ xcore VDDA 0 VREFP VREFN VCM VINP VINN CLK TRACK CMP_EN
 xdecision_load DECISION 0 0 VDDD VDDD DECISION_BUFFERED sky130_fd_sc_hd__buf_2
 
 * MEASURES
-.meas tran top_before find v(xcore.TOPP,xcore.TOPN) at=23.9n
-.meas tran top_high max v(xcore.TOPP,xcore.TOPN) from=23.9n to=31.9n
-.meas tran top_low min v(xcore.TOPP,xcore.TOPN) from=23.9n to=31.9n
-.meas tran top_settled find v(xcore.TOPP,xcore.TOPN) at=31.9n
+.meas tran top_before find par('v(xcore.TOPP)-v(xcore.TOPN)') at=23.9n
+.meas tran top_high max par('v(xcore.TOPP)-v(xcore.TOPN)') from=23.9n to=31.9n
+.meas tran top_low min par('v(xcore.TOPP)-v(xcore.TOPN)') from=23.9n to=31.9n
+.meas tran top_settled find par('v(xcore.TOPP)-v(xcore.TOPN)') at=31.9n
 .meas tran peak_mv param='max(abs(top_high-top_before),abs(top_low-top_before))*1e3'
 .meas tran settled_mv param='abs(top_settled-top_before)*1e3'
 

@@ -10,4 +10,5 @@ comparator::close $handle
 
 puts "trim_code = [dict get $trimmed code]"
 puts "noise_uv = [format %.1f [expr {[dict get $trimmed sigma] * 1e6}]]"
+puts "trim_unresolved = [dict get $trimmed unresolved]"
 puts "residual_mv = [format %.3f [expr {abs($residual) * 1e3}]]"

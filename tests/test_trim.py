@@ -16,6 +16,7 @@ class Search:
         self.message = None
         self.counts = {}
         self.reads = None
+        self.resolved = None
         for line in process.stdout.splitlines():
             key, _, rest = line.partition(" ")
             if key == "code":
@@ -27,6 +28,8 @@ class Search:
             elif key == "count":
                 code, ones, total = (int(word) for word in rest.split())
                 self.counts[code] = (ones, total)
+            elif key == "status":
+                self.resolved = rest == "resolved"
             elif key == "reads":
                 self.reads = int(rest)
         assert process.stderr == "", process.stderr
@@ -153,36 +156,42 @@ def test_bad_reading_fails(reader, errorcode):
 # QUIET COMPARATOR
 @pytest.mark.parametrize("code", [2, -7])
 @pytest.mark.parametrize("past, nearer", [(0.36, 0), (0.64, 1)])
-def test_quiet_comparator_never_returns_farther_code(code, past, nearer):
+def test_quiet_comparator_never_claims_farther_code(code, past, nearer):
     # sigma of a tenth of a step, residuals of -0.36 and +0.64 steps (or mirrored)
     outcomes = []
     for seed in range(1, 21):
         result = search(code + past, 0.1 * STEP, seed)
-        if result.status:
-            assert result.errorcode == "TRIM QUIET"
-            assert "quieter than the trim step" in result.message
-            assert result.counts[code] == (1024, 1024)
-            assert result.counts[code + 1] == (0, 1024)
-            outcomes.append("error")
-        else:
+        assert result.status == 0
+        if result.resolved:
             assert result.code == code + nearer
             outcomes.append(result.code)
-    assert code + 1 - nearer not in outcomes
+        else:
+            assert result.code == code
+            assert result.counts[code] == (1024, 1024)
+            assert result.counts[code + 1] == (0, 1024)
+            outcomes.append("unresolved")
+    assert "unresolved" in outcomes
 
 
 def test_saturated_counts_continue_in_batches():
     result = search(0.0, 0.1 * STEP, reader="late")
     assert result.code == -1
+    assert result.resolved
     assert result.counts == {-1: (255, 256), 0: (0, 256)}
 
 
 def test_saturated_counts_stop_at_limit():
     result = search(0.0, 0.1 * STEP, reader="saturated")
-    assert result.errorcode == "TRIM QUIET"
+    assert (result.code, result.resolved) == (-1, False)
     assert result.counts == {-1: (1024, 1024), 0: (0, 1024)}
     limited = search(0.0, 0.1 * STEP, reader="saturated", options=["-limit", 256])
-    assert limited.errorcode == "TRIM QUIET"
+    assert (limited.code, limited.resolved) == (-1, False)
     assert limited.counts == {-1: (256, 256), 0: (0, 256)}
+
+
+def test_noisy_search_is_resolved():
+    result = search(3.2, 0.5 * STEP)
+    assert (result.code, result.resolved) == (3, True)
 
 
 def test_count_option():

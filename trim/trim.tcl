@@ -5,7 +5,8 @@ namespace eval trim {
     variable lowest -16
     variable highest 15
     variable tally [dict create]    ;# code -> {ones decisions}
-    namespace export search counts
+    variable status resolved
+    namespace export search counts status
 }
 
 # Read decisions at one code and return how many are ones. A short, long or
@@ -68,10 +69,17 @@ proc trim::counts {} {
     return $tally
 }
 
+# resolved, or unresolved where the counts could not tell the nearer code
+proc trim::status {} {
+    variable status
+    return $status
+}
+
 proc trim::search {reader args} {
     variable lowest
     variable highest
     variable tally
+    variable status
 
     # OPTIONS
     set options [dict create -count 64 -votes 5 -limit 1024]
@@ -98,6 +106,7 @@ proc trim::search {reader args} {
         return -code error -errorcode {TRIM USAGE} "trim: -limit must be at least -count"
     }
     set tally [dict create]
+    set status resolved
 
     # BISECTION ON MAJORITY VOTES
     set below $lowest
@@ -144,13 +153,13 @@ proc trim::search {reader args} {
     # NEARER CODE
     # Fractions equally far from one half, most often all ones against all
     # zeros, say nothing about which code is nearer, so both are counted again.
+    # A comparator quieter than the step can stay saturated at both codes. Both
+    # residuals then lie beyond the band that its noise resolves, and neither
+    # code can be shown nearer, so the lower one is kept and reported unresolved.
     while {[nearer $code $next] == 0} {
         if {[lindex [dict get $tally $code] 1] + $count > $limit} {
-            lassign [dict get $tally $code] ones_below total
-            lassign [dict get $tally $next] ones_above
-            return -code error -errorcode {TRIM QUIET} \
-                "trim: no nearer code between $code and $next after $total decisions each\
-                 ($ones_below and $ones_above ones), the comparator is quieter than the trim step"
+            set status unresolved
+            return $code
         }
         count $reader $code $count
         count $reader $next $count

@@ -7,6 +7,7 @@ source [file join [file dirname [info script]] deck.tcl]
 namespace eval ::comparator {
     variable period 8e-9
     variable first_fall 4e-9
+    variable time_step 20p
     variable bench [file normalize [file join [file dirname [info script]] .. comparator_session.sp]]
     variable noise_bench [file normalize [file join [file dirname [info script]] .. comparator_noise.sp]]
 }
@@ -51,59 +52,74 @@ proc ::comparator::set_code {handle code} {
     }
 }
 
-proc ::comparator::set_input {handle volts} {
-    session::command [dict get $handle session] "alter vvd dc=$volts"
-}
-
 # The noise source draws 1 mV rms, so the gain is sigma in mV.
 proc ::comparator::set_noise {handle sigma} {
     session::command [dict get $handle session] "alter enoise gain=[expr {$sigma / 1e-3}]"
 }
 
-# DECISION just before the rising edge that ends each comparison
-proc ::comparator::decisions {handle count} {
+# One decision for each input level in volts, read from DECISION just before the rising edge
+# that ends its comparison. Each level is applied 2 ns into the reset before its decision,
+# 1 ns after the noise source steps, since two steps at one instant stall the time step.
+proc ::comparator::decisions {handle inputs} {
     variable period
     variable first_fall
-    if {![string is integer -strict $count] || $count < 1} {
-        error "cannot read '$count' decisions"
+    variable time_step
+    if {![llength $inputs]} {
+        error "no input levels to decide"
+    }
+    set points {}
+    set previous [lindex $inputs 0]
+    set index 0
+    foreach level $inputs {
+        if {![string is double -strict $level]} {
+            error "input level '$level' is not a number"
+        }
+        set change [expr {$index * $period + 2e-9}]
+        lappend points $change $previous [expr {$change + 0.1e-9}] $level
+        set previous $level
+        incr index
     }
     set session [dict get $handle session]
-    set stop [expr {$first_fall + $count * $period}]
-    session::command $session "tran 20p $stop"
+    session::command $session "alter @vvd\[pwl\] = \[ 0 [lindex $inputs 0] [join $points] \]"
+    set stop [expr {$first_fall + [llength $inputs] * $period}]
+    session::command $session "tran $time_step $stop"
     set table [file join [dict get $handle folder] decisions.txt]
     file delete $table
     session::command $session "wrdata $table v(decision)"
     set rows [measure::read_table $table 2]
     set offset [expr {$period - 0.1e-9}]
-    return [measure::decisions $rows 0 $period $count $offset [dict get $handle vdd]]
+    return [measure::decisions $rows 0 $period [llength $inputs] $offset [dict get $handle vdd]]
 }
 
-# Reader for the trim procedure: count decisions at a code with the inputs shorted.
+# Reader for the trim procedure: count decisions at a code with the inputs shorted. The first
+# decision after the operating point is dropped, because it can sit a few mV from the others.
 proc ::comparator::reader {handle code count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        error "cannot read '$count' decisions"
+    }
     set_code $handle $code
-    set_input $handle 0
-    return [decisions $handle $count]
+    return [lrange [decisions $handle [lrepeat [expr {$count + 1}] 0]] 1 end]
 }
 
-# Input at which single noiseless decisions change from 0 to 1, by bisection.
-proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 14}} {
-    set_input $handle $low
-    set at_low [decisions $handle 1]
-    set_input $handle $high
-    set at_high [decisions $handle 1]
-    if {$at_low != 0 || $at_high != 1} {
-        error "the offset lies outside [expr {$low * 1e3}] to [expr {$high * 1e3}] mV (decisions $at_low, $at_high)"
+# Input at which a decision after a 0 changes from 0 to 1, by bisection. Each step decides
+# 8 mV below its level first, so that the decision read follows a 0 as in comparator_offset.
+proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12}} {
+    if {[decide_after_low $handle $low] != 0 || [decide_after_low $handle $high] != 1} {
+        error "the offset lies outside [expr {$low * 1e3}] to [expr {$high * 1e3}] mV"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        set_input $handle $middle
-        if {[decisions $handle 1]} {
+        if {[decide_after_low $handle $middle]} {
             set high $middle
         } else {
             set low $middle
         }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+proc ::comparator::decide_after_low {handle level} {
+    return [lindex [decisions $handle [list [expr {$level - 8e-3}] $level]] 1]
 }
 
 # .noise estimate of the input-referred white noise density at the start of a decision,
@@ -143,8 +159,7 @@ proc ::comparator::noise_density {folder header netlist} {
 proc ::comparator::integration_time {handle} {
     set vdd [dict get $handle vdd]
     set session [dict get $handle session]
-    set_input $handle 0
-    decisions $handle 1
+    decisions $handle {0}
     set lines [session::command $session "meas tran integration trig v(clkc) val=[expr {$vdd / 2}] rise=1 targ v(outp) val=[expr {0.75 * $vdd}] fall=1"]
     set time [session::value $lines integration]
     if {$time <= 0 || $time > 2e-9} {

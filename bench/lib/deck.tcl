@@ -1,5 +1,7 @@
 # Decks written by the command benches.
 
+source [file join [file dirname [info script]] session.tcl]
+
 namespace eval ::deck {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
@@ -49,10 +51,8 @@ proc ::deck::run {deck log} {
     set handle [open $log r]
     set lines [split [read $handle] \n]
     close $handle
-    foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
-            error "ngspice failed on [file tail $deck]: [string trim $line] (see $log)"
-        }
+    if {[catch {session::check [file tail $deck] $lines} message]} {
+        error "$message (see $log)"
     }
     return $lines
 }

@@ -37,7 +37,7 @@ proc ::session::command {handle text} {
 
 proc ::session::check {text lines} {
     foreach line $lines {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed!?\s*$} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|failed!?\s*$} $line]} {
             error "ngspice failed during '$text': [string trim $line]"
         }
     }

@@ -6,14 +6,16 @@ source [file join [file dirname [info script]] .. .. trim trim.tcl]
 namespace eval ::trimming {}
 
 # Opens the session, adds the estimated noise scaled by noise_scale, and leaves the
-# chosen code set with the noise taken out again.
+# chosen code set with the noise taken out again. The session stays open for the caller.
 proc ::trimming::run {folder header netlist vdd {noise_scale 1.0}} {
     set density [comparator::noise_density $folder $header $netlist]
     set handle [comparator::open $folder $header $netlist $vdd]
     set sigma [comparator::noise_sigma $density [comparator::integration_time $handle]]
     comparator::set_noise $handle [expr {$sigma * $noise_scale}]
-    set code [trim::search [list comparator::reader $handle]]
+    # 256 decisions a code bound the run time where both counts saturate, with the same error.
+    set code [trim::search [list comparator::reader $handle] -limit 256]
     comparator::set_noise $handle 0
     comparator::set_code $handle $code
-    return [dict create handle $handle code $code sigma $sigma]
+    set unresolved [expr {[trim::status] eq "unresolved"}]
+    return [dict create handle $handle code $code sigma $sigma unresolved $unresolved]
 }

@@ -22,4 +22,5 @@ if {$status} {
     puts "message $result"
     exit 1
 }
+puts "status [trim::status]"
 puts "code $result"

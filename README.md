@@ -1,0 +1,68 @@
+# Mayarc
+
+Mayarc is an 8-bit, 12.5 MS/s differential SAR ADC hard macro on SKY130 (sky130A), for the column readout of an image sensor. Its comparator is a parallel-path StrongARM latch: five extra input branches, sized like the main pair, sit on the integration nodes and are shut off after the decision by a pulse clock, CLK1, from a current-starved inverter delay. The input is sampled on the bottom plates of two binary cap_mim_m3_1 arrays, each driven by three-state inverters between VREFP and VREFN. A 5-bit capacitive trim array on the integration nodes, set from pins, cancels the comparator's offset. The SAR logic is synthesisable SystemVerilog, and in the transistor benches it runs in ngspice through d_cosim and Verilator.
+
+The converter runs from 1.62 to 1.98 V over -40 to 85 °C. A 125 MHz clock gives ten cycles a conversion, two to track and eight to decide. The references sit at VDDA/2 ± 0.5 V, for a full scale of ±1 V differential.
+
+## Block diagram
+
+```
+ VINP ──► sampler ──► cdac (TOPP) ─────┐                ┌──► trim_array ◄── TRIM[4:0]
+ VINN ──► sampler ──► cdac (TOPN) ─────┼──► comparator ◄┤
+             ▲ VCM        ▲ VREFP/VREFN │       ▲ CLKC  └──── clk1_gen (CLK1)
+             │ phases     │ DACP, DACN  │       │
+ CLK ─────► clock_gen ────┴─────────────┘───────┘
+             ▲ TRACK, CMP_EN           comparator ──► sr_latch ──► DECISION
+             │                                                        │
+             └──────────── sar_logic (SystemVerilog) ◄────────────────┘
+                              └──► DATA[7:0], DATA_VALID
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+The core (netlist/mayarc_core.spice) has these ports, all levels referred to VSS.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | 1.62 to 1.98 V |
+| VSS | ground | one ground for the whole macro |
+| VREFP, VREFN | input | VDDA/2 + 0.5 V and VDDA/2 - 0.5 V |
+| VCM | input | VDDA/2 |
+| VINP, VINN | input | ±1 V differential full scale around VCM |
+| CLK | input | 125 MHz, 50 % duty cycle |
+| TRACK, CMP_EN | input | from the SAR logic |
+| DACP[7:0], DACN[7:0] | input | trial code and its complement, from the SAR logic |
+| TRIM[4:0] | input | two's-complement offset trim, static |
+| DECISION | output | 1 when VINP - VINN is above the trial level |
+
+The SAR logic (rtl/sar_logic.sv) has clk, rst_n (asynchronous, active low) and decision as inputs, and track, cmp_en, dac_p[7:0], dac_n[7:0], data[7:0] and data_valid as outputs, all from flip-flops. The logic drives the n array with its own complement outputs, so both arrays switch at the same edge. Every output of the placed logic must settle within 1.5 ns of the rising clock edge, and the transistor benches delay the d_cosim outputs by 1.3 ns ahead of their kit buffers to model it.
+
+## Using it
+
+The project needs these tools on the PATH: `signoff` (the sign-off command, read `signoff help`), ngspice 45 with d_cosim, Verilator, xschem, Tcl 8.6, Python 3 with pytest, GNU make, and the sky130A PDK under $PDK_ROOT.
+
+| Command | What it does |
+|---|---|
+| `make sim` | netlists the cells, builds the logic library, and converts the eight DC inputs on the whole converter at typical, printing each code |
+| `make check` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ (the CI test command) |
+| `make sampler-rc CORNER=ss_cold` | the sampler's worst tracking time constant over the input range, outside CI |
+
+`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells, one schematic and symbol each |
+| netlist/ | mayarc_core.spice, the hand-written core above the leaf cells |
+| rtl/ | the SAR logic |
+| bench/ | ngspice testbenches, their Tcl drivers and the d_cosim wrapper |
+| trim/ | the production trim procedure |
+| scripts/ | cdac.tcl, which types out the capacitor array |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review, design notes |
+| tests/ | pytest tests of the measurements and the trim procedure |
