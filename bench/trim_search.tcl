@@ -2,8 +2,14 @@
 
 source [file join [file dirname [info script]] lib trimming.tcl]
 
+# Optional scale on the estimated noise, for a comparator quieter than its estimate
+set noise_scale [expr {[llength $argv] ? [lindex $argv 0] : 1.0}]
+if {![string is double -strict $noise_scale] || $noise_scale <= 0} {
+    error "noise scale '$noise_scale' must be a positive number"
+}
+
 set folder $env(SIGNOFF_DIR)
-set trimmed [trimming::run $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD)]
+set trimmed [trimming::run $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $noise_scale]
 set handle [dict get $trimmed handle]
 set residual [comparator::offset $handle]
 comparator::close $handle

@@ -69,5 +69,8 @@ Sampling sequence too slow at ss_cold
 MSB trial short at ss_cold
    The MSB trial was still 1.4 to 3.4 mV short at ss_cold. The MSB driver is now 44 µm PMOS and 6 µm NMOS, and the B3 NMOS pair was widened from 0.42 to 0.55 µm to bring its R·C from 0.30 ns to well inside 0.35 ns.
 
+Top plates pulled down by their own switch
+   With a 420 µm NMOS top-plate switch, its channel charge and gate overlap pulled both top plates from 0.81 V to 0.64 V as it opened at ss_cold. At that common mode the comparator decided 14 to 32 mV wrongly, and adc_dc missed by 10 LSB at ss_cold in the first whole sign-off run. The switch is now 80 µm, which leaves the common mode at 0.77 V and every code of the ss_cold case right in a rerun of its first conversion. Its R·C on the whole array rises from 30 to 150 ps at ss_cold, but it is shared by every group at one fixed level, so it delays the sample linearly and does not distort it.
+
 Sampler tracking at ss_cold (open)
-   The worst tracking time constant is 135 ps at 0.86 V input at ss_cold (sampler_rc, schematic), against the plan's 100 ps, and 80 ps at ss_hot. The low-threshold PMOS's own channel capacitance adds to its R·C near threshold, and even a 600 µm PMOS leaves about 70 ps on a fixed load. The plan's fallback, a bootstrapped NMOS, needs its own review and is not built. The lag spreads by about 70 ps over the input range.
+   The worst tracking lag is 255 ps at 0.86 V input at ss_cold and 151 ps at ss_hot (``make sampler-rc``, schematic), of which the shared top-plate switch is 150 and 89 ps. Before the top switch was cut, the same run gave 135 and 80 ps. The plan asks for 100 ps. The bottom-plate gates alone leave about 105 ps at ss_cold, because the low-threshold PMOS's own channel capacitance adds to its R·C near threshold, and even a 600 µm PMOS leaves about 70 ps on a fixed load. The plan's fallback, a bootstrapped NMOS, needs its own review and is not built. The lag spreads by about 70 ps over the input range.

@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any design work, by readi
      - At ss, -40 °C and 1.62 V a sampling gate of a short nfet_01v8 and a standard pfet_01v8 barely conducts between 0.8 and 1.0 V, so mid-scale inputs and a near-Nyquist sine track badly. The VCM switch sits in the same band.
      - High
      - Both sampler devices and the VCM switch are low-threshold (nfet_01v8_lvt with pfet_01v8_lvt), bulks at the rails, sized at the worst input level for R·C of at most 100 ps.
-     - ``sampler_rc`` bench at ss_cold and ss_hot (make sampler-rc, outside CI), then dc_codes at every corner. The SNDR row is not built yet.
+     - ``sampler_rc`` bench at ss_cold and ss_hot (make sampler-rc, outside CI), then dc_codes at every corner. The plain gates miss 100 ps at ss_cold (design notes), and the SNDR row is not built yet.
    * - F2
      - Transient decisions are noiseless, so a search on signs alone can leave a whole trim step, and about 29 % of samples would exceed 2 mV.
      - High
@@ -60,5 +60,5 @@ The plan was reviewed against the specification before any design work, by readi
    * - R2
      - A comparator much quieter than the step saturates both counts (64 ones and 0 ones), so the nearest-half rule has nothing to choose by and can keep a code that leaves more than 2 mV.
      - Medium
-     - When both counts are saturated the procedure counts further batches until one code gives mixed decisions, and stops with an error at a stated limit rather than guess.
-     - pytest case with noise a tenth of a step. Running trim_search with half the estimated noise is not built yet.
+     - When both counts are saturated the procedure counts further batches of 64 until one code gives mixed decisions. At its limit (1024 decisions a code, 256 in the benches) it keeps the lower code and reports the search unresolved, never as a choice. Stopping with an error there, as first built, failed every part with nominal devices, whose balance lies midway between codes -1 and 0 by design. An unresolved part can be left up to one step less the band that its noise resolves, so the residual row is held by the step size.
+     - pytest cases with noise a tenth of a step, which must never report the farther code as resolved; trim_search and adc_dc print trim_unresolved, and the project's own row residual_offset_half_noise runs trim_search with half the estimated noise at tt and ff_hot, 5 samples each.
