@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the converter, each with its cause and the fix that is now in the design or its benches.
+Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Every figure here comes from a simulation of the schematics with estimated wire loads, in the bench named beside it or in a hand run of that bench's deck with more nodes saved. No layout exists yet.
 
 Tools and benches
 -----------------
@@ -34,13 +34,13 @@ Outputs collapsed while CLK1 was high
    With footers of 1 µm and a latch PMOS of 2 µm, the five branches on the winning output pulled it to 0.2 V and DECISION waited for CLK1 to end. The footers are now nfet_01v8 0.84/0.42, which limits the branch current, and the latch PMOS is 12/0.15.
 
 CLK1 lasted 4 ns
-   About 3.7 µA of starving current charged some 40 fF. The starving device is now four times the bias device, and CLK1 lasts 0.68 ns at ff_hot to 1.11 ns at ss_cold, which still covers the slowest 2 mV decision.
+   About 3.7 µA of starving current charged some 40 fF. The starving device is now four times the bias device, and CLK1 lasts 0.68 ns at ff_hot to 1.11 ns at ss_cold (comparator_delay), which still covers the slowest 2 mV decision.
 
 Trim not monotonic at the major carry
    One minimum inverter drove all 16 units of group 4, and its output bounced, so code 0 measured below code -1. Each group's drivers now scale with its size.
 
 Trim step spread of 2.3 to 2.8 across corners
-   The input current followed VCM - Vt. A minimum tail, low-threshold latch NMOS, limiting footers and 4/0.35 input devices bring the spread to 1.64 (2.09 mV at ss_cold to 3.44 mV at ff_hot).
+   The input current followed VCM - Vt. A minimum tail, low-threshold latch NMOS, limiting footers and 4/0.35 input devices bring the spread to 1.64 (2.09 mV at ss_cold to 3.44 mV at ff_hot, from the offsets of trim_range).
 
 Regeneration stalled at ss_cold
    With standard-threshold latch NMOS, Vtn + |Vtp| is about VDDA at -40 °C and 1.62 V. The latch NMOS are nfet_01v8_lvt.
@@ -49,22 +49,22 @@ A wrong 2 mV decision at ss_cold
    Reset PMOS of 0.5 µm left the outputs about 10 mV low at the next evaluation. They are now 2 µm.
 
 Offset sigma of 5.6 mV
-   With 2/0.3 input devices the five branches carried almost all of the input weight. The inputs are now 4/0.35 and the footers larger, for 3.2 mV at ss_cold over 20 samples.
+   With 2/0.3 input devices the five branches carried almost all of the input weight. The inputs are now 4/0.35 and the footers larger, for 3.2 mV at ss_cold over 20 samples of comparator_offset, and 2.9 mV over the 30 samples of the CI run.
 
 Threshold hysteresis of 0.8 mV
-   The first SR latch was a cross-coupled NAND2 pair on OUTN and OUTP. A NAND input's capacitance depends on the state of its other input, so the comparator's threshold after a 1 sat 0.75 to 0.84 mV below the threshold after a 0 (tt, codes -16 to +15). Inverters now take OUTN and OUTP first and set a NOR latch, so both outputs see the same load whatever the stored decision, and the two thresholds agree within the 0.03 mV resolution of the bisection. The extra stage costs about 50 ps (1.087 ns at ss_hot, 1.011 ns at ss_cold).
+   The first SR latch was a cross-coupled NAND2 pair on OUTN and OUTP. A NAND input's capacitance depends on the state of its other input, so the comparator's threshold after a 1 sat 0.75 to 0.84 mV below the threshold after a 0 (tt, codes -16 to +15, in a hand run of the trim session). Inverters now take OUTN and OUTP first and set a NOR latch, so both outputs see the same load whatever the stored decision, and the two thresholds agree within the 0.03 mV resolution of the bisection. The extra stage costs about 50 ps (comparator_delay: 1.087 ns at ss_hot, 1.011 ns at ss_cold).
 
 First decision after the operating point
    The first decision after a DC operating point can sit up to 3.7 mV from the steady threshold at the ends of the trim range. Every bench reads decisions that follow another one: the offset bisections decide 8 mV below the level first, and the trim reader drops its first decision.
 
 Trim procedure against a quiet comparator
-   The .noise estimate of the comparator's input noise is about 0.24 mV at tt, against a step of 2.9 mV. With nominal devices the balance lies midway between codes -1 and 0, so both counts saturate (all ones against all zeros) by design, and with mismatch about half of the samples do the same. Stopping with an error there failed every nominal part and half of the others. The procedure now keeps the lower code and reports the search unresolved. Both residuals then lie beyond the band that the noise resolves, so the worst residual is one step less that band, and the step, not the procedure, sets how close an unresolved part can be.
+   The .noise estimate of the comparator's input noise is about 0.24 mV at tt and 1.62 V (trim_search), against a step of 2.9 mV. With nominal devices the balance lies midway between codes -1 and 0, so both counts saturate (all ones against all zeros) by design, and with mismatch 32 of the 80 trim searches of the CI run did the same. Stopping with an error there failed every nominal part and half of the others. The procedure now keeps the lower code and reports the search unresolved. Both residuals then lie beyond the band that the noise resolves, so the worst residual is one step less that band, and the step, not the procedure, sets how close an unresolved part can be.
 
 Sampler, DAC and clocks
 -----------------------
 
 Sampling sequence too slow at ss_cold
-   Delay pairs of 0.5 µm made the sequence about 2.4 ns long at ss_cold and left the MSB trial 14 to 25 mV short when CLKC rose. Most of the pairs were removed, the final chains cut to one or two stages, and one pair kept on BOT_ON, which feeds only the turn-on inputs, to hold every gap at 140 ps or more at ff_hot.
+   In hand runs of the whole sampling path, delay pairs of 0.5 µm made the sequence about 2.4 ns long at ss_cold and left the MSB trial 14 to 25 mV short when CLKC rose. Most of the pairs were removed, the final chains cut to one or two stages, and one pair kept on BOT_ON, which feeds only the turn-on inputs, to hold every gap at 140 ps or more at ff_hot.
 
 MSB trial short at ss_cold
    The MSB trial was still 1.4 to 3.4 mV short at ss_cold. The MSB driver is now 44 µm PMOS and 6 µm NMOS, and the B3 NMOS pair was widened from 0.42 to 0.55 µm to bring its R·C from 0.30 ns to well inside 0.35 ns.

@@ -20,7 +20,23 @@ The converter runs from 1.62 to 1.98 V over -40 to 85 °C. A 125 MHz clock gives
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/mayarc.toml` in the CI run of commit 5e97607. Every block was simulated as its schematic with estimated wire loads, since no layout is drawn yet. Rows that are not measured stand in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Comparator delay at 2 mV, CLKC to DECISION, both signs, trim codes -16, -1, 0, +15 | at most 1.5 ns | 1.087 ns | ss_hot | met (schematic) |
+| Same delay, stretch | at most 1.0 ns | 1.087 ns | ss_hot | missed (schematic) |
+| Offset sigma at trim code 0, 1.62 V, 30 samples | at most 7 mV | 2.91 mV | ss_cold | met (schematic) |
+| Trim range, smaller of the offsets at +15 and -16 | at least 30 mV | 33.6 mV | ss_cold | met (schematic) |
+| Residual offset after the trim procedure, 1.62 V, 20 samples | at most 2 mV | 1.672 mV | ss_hot | met (schematic) |
+| Peak kickback on the top plates, stretch | below 3.9 mV | 52.8 mV | ff_hot | missed (schematic) |
+| Eight DC inputs after trim, typical | within 1 LSB | 1 LSB | tt | met (schematic) |
+| Eight DC inputs after trim, every corner | within 1 LSB | 1 LSB | every corner | met (schematic) |
+| Current of VDDA, VREFP, VREFN and VCM at 12.5 MS/s | at most 280 µA | 177.2 µA | tt | met (schematic) |
+| Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 1.859 mV | ff_hot | met (schematic) |
+| SNDR near Nyquist, model agreement, SAR logic bench and reset test, flow slack and routing | | | | not built |
+
+The comparator's input noise used by the trim benches is a .noise estimate (0.18 mV at ss_cold to 0.32 mV at ff_hot), not a transient noise simulation.
 
 ## Ports
 
@@ -50,6 +66,8 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, read
 | `make sim` | netlists the cells, builds the logic library, and converts the eight DC inputs on the whole converter at typical, printing each code |
 | `make check` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ (the CI test command) |
 | `make sampler-rc CORNER=ss_cold` | the sampler's worst tracking time constant over the input range, outside CI |
+
+A whole `make check` took 34 minutes on 8 cores in the run above, most of it in the 80 trim searches (173 CPU-minutes) and the 10 searches with half the noise (32 CPU-minutes). The four converter runs of adc_dc took 7 minutes each.
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
