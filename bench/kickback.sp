@@ -4,8 +4,8 @@
 .include ../netlist/mayarc_core.spice
 
 * PARAMETERS
-* 2 mV at the top plates under the MSB trial: their parasitics attenuate the input to 0.77
-.param vd=-2.6m
+* 2 mV at the top plates under the MSB trial: their parasitics attenuate the input to 0.92
+.param vd=-2.2m
 
 * FORCE
 Vvdda VDDA 0 {vdd}

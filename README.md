@@ -29,14 +29,14 @@ The figures below come from `signoff run signoff/mayarc.toml` in the CI run of c
 | Offset sigma at trim code 0, 1.62 V, 30 samples | at most 7 mV | 2.91 mV | ss_cold | met (schematic) |
 | Trim range, smaller of the offsets at +15 and -16 | at least 30 mV | 33.6 mV | ss_cold | met (schematic) |
 | Residual offset after the trim procedure, 1.62 V, 20 samples | at most 2 mV | 1.672 mV | ss_hot | met (schematic) |
-| Peak kickback on the top plates, stretch | below 3.9 mV | 52.8 mV | ff_hot | missed (schematic) |
+| Peak kickback on the top plates, stretch | below 3.9 mV | 52.8 mV | ff_hot | missed (schematic, rerun below) |
 | Eight DC inputs after trim, typical | within 1 LSB | 1 LSB | tt | met (schematic) |
 | Eight DC inputs after trim, every corner | within 1 LSB | 1 LSB | every corner | met (schematic) |
 | Current of VDDA, VREFP, VREFN and VCM at 12.5 MS/s | at most 280 µA | 177.2 µA | tt | met (schematic) |
 | Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 1.859 mV | ff_hot | met (schematic) |
 | SNDR near Nyquist, model agreement, SAR logic bench and reset test, flow slack and routing | | | | not built |
 
-The comparator's input noise used by the trim benches is a .noise estimate (0.18 mV at ss_cold to 0.32 mV at ff_hot), not a transient noise simulation.
+The kickback row was run again with `signoff sim signoff/mayarc.toml kickback` after its input was set to give exactly 2 mV at the top plates, and gave the same 52.8 mV at ff_hot. The comparator's input noise used by the trim benches is a .noise estimate (0.18 mV at ss_cold to 0.32 mV at ff_hot), not a transient noise simulation.
 
 ## Ports
 
