@@ -61,7 +61,7 @@ Trim procedure against a quiet comparator
    The .noise estimate of the comparator's input noise is about 0.24 mV at tt and 1.62 V (trim_search), against a step of 2.9 mV. With nominal devices the balance lies midway between codes -1 and 0, so both counts saturate (all ones against all zeros) by design, and with mismatch 32 of the 80 trim searches of the CI run did the same. Stopping with an error there failed every nominal part and half of the others. The procedure now keeps the lower code and reports the search unresolved. Both residuals then lie beyond the band that the noise resolves, so the worst residual is one step less that band, and the step, not the procedure, sets how close an unresolved part can be.
 
 Kickback (open)
-   The top plates swing by 19.6 mV (ss_cold) to 52.8 mV (ff_hot) during one decision at 2 mV (kickback), against the stretch row's 3.9 mV. They return to within 0.1 mV of their level by the next reset at tt and ff_hot, since the charge on the floating plates is kept, but 1.4 mV and 4.1 mV remain at ss_cold and ss_hot, where the MSB trial has not fully settled when the window starts. Eleven input devices a side of 4/0.35 couple the latch's swing into about 0.75 pF, and nothing isolates them yet.
+   The top plates swing by 19.6 mV (ss_cold) to 52.8 mV (ff_hot) during one decision at 2 mV (kickback), against the stretch row's 3.9 mV. They return to within 0.1 mV of their level by the next reset at tt and ff_hot, since the charge on the floating plates is kept, but 1.4 mV and 4.1 mV remain at ss_cold and ss_hot, whose cause was not looked into. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
 
 Sampler, DAC and clocks
 -----------------------
