@@ -12,27 +12,17 @@ namespace eval ::comparator {
     variable noise_bench [file normalize [file join [file dirname [info script]] .. comparator_noise.sp]]
 }
 
-proc ::comparator::deck {path header netlist {title "comparator group"}} {
+proc ::comparator::open {folder header netlist vdd} {
     variable bench
     foreach file [list $header $netlist $bench] {
         if {![file readable $file]} {
             error "cannot read $file"
         }
     }
-    set handle [::open $path w]
-    puts $handle "* $title"
-    puts $handle ".include [list $header]"
-    puts $handle ".include [list $netlist]"
-    puts $handle ".include [list $bench]"
-    puts $handle ".end"
-    ::close $handle
-}
-
-proc ::comparator::open {folder header netlist vdd} {
     set deck [file join $folder comparator_session.sp]
-    deck $deck $header $netlist
+    deck::write $deck "comparator group" [list ".include [list $header]" ".include [list $netlist]" ".include [list $bench]"]
     set session [session::open $deck [file join $folder comparator_session.log]]
-    return [dict create session $session vdd $vdd folder $folder runs 0]
+    return [dict create session $session vdd $vdd folder $folder]
 }
 
 proc ::comparator::close {handle} {
@@ -41,14 +31,9 @@ proc ::comparator::close {handle} {
 
 # Two's complement, TRIM4 the sign
 proc ::comparator::set_code {handle code} {
-    if {![string is integer -strict $code] || $code < -16 || $code > 15} {
-        error "trim code '$code' is outside -16 to +15"
-    }
-    set bits [expr {$code & 31}]
     set vdd [dict get $handle vdd]
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {($bits >> $bit) & 1 ? $vdd : 0}]
-        session::command [dict get $handle session] "alter vtrim$bit dc=$level"
+    foreach bit {4 3 2 1 0} value [deck::trim_bits $code] {
+        session::command [dict get $handle session] "alter vtrim$bit dc=[expr {$value ? $vdd : 0}]"
     }
 }
 

@@ -31,10 +31,9 @@ proc ::converter::input_source {inputs} {
 }
 
 proc ::converter::trim_parameters {code} {
-    set bits [expr {$code & 31}]
     set words {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend words "trim$bit=[expr {($bits >> $bit) & 1}]"
+    foreach bit {4 3 2 1 0} value [deck::trim_bits $code] {
+        lappend words "trim$bit=$value"
     }
     return ".param [join $words]"
 }

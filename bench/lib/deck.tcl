@@ -33,6 +33,18 @@ proc ::deck::inline {path {depth 0}} {
     return [join $lines \n]
 }
 
+# TRIM4 to TRIM0 of a two's-complement code, TRIM4 the sign
+proc ::deck::trim_bits {code} {
+    if {![string is integer -strict $code] || $code < -16 || $code > 15} {
+        error "trim code '$code' is outside -16 to +15"
+    }
+    set bits {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend bits [expr {(($code & 31) >> $bit) & 1}]
+    }
+    return $bits
+}
+
 proc ::deck::write {path title parts} {
     set handle [open $path w]
     puts $handle "* $title"
