@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists cosim test check signoff sim generated sampler-rc clean
+.PHONY: all netlists layout plots cosim test check signoff sim generated sampler-rc crossings clean
 
 all: netlists cosim
 
@@ -19,6 +19,26 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< > build/xschem/$*.log 2>&1
 	@if ! test -s $@ || grep -qi "error" build/xschem/$*.log; then cat build/xschem/$*.log >&2; rm -f $@; exit 1; fi
+
+# LAYOUT
+# Each drawn cell is placed and wired by its own Magic script, which writes
+# NAME.mag and NAME.gds into build/layout.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := comparator trim_array clk1_gen
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@if ! test -s $@; then cat $(@D)/$*.log >&2; echo "layout: $* wrote no GDS" >&2; exit 1; fi
+
+# PLOTS
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+plots: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $< $@
 
 # COSIMULATION
 cosim: build/cosim/sar_cosim.so
@@ -53,6 +73,19 @@ sim: all
 CORNER ?= ss_cold
 sampler-rc: netlists
 	signoff sim signoff/mayarc.toml sampler_rc --corner $(CORNER)
+
+# Shortest bench of each block at the crossings of the specification's ranges, once,
+# with failures kept in the summary
+CROSSING_CORNERS := ss_cold ff_hot_1v62 ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := comparator_delay trim_range sampler_rc kickback
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)@$(corner).log))
+
+crossings: all $(CROSSING_RUNS)
+	@for log in $(CROSSING_RUNS); do grep -h -e '^[a-z_0-9]* [a-z_0-9]*: ' -e '^exit ' $$log | paste -sd ' '; done | tee build/crossings/summary.txt
+
+build/crossings/%.log: all
+	@mkdir -p $(@D)
+	-signoff sim bench/crossings.toml $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --out build/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
 clean:
 	rm -rf build spec

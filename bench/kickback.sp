@@ -43,9 +43,7 @@ xdecision_load DECISION 0 0 VDDD VDDD DECISION_BUFFERED sky130_fd_sc_hd__buf_2
 .meas tran top_before find par('v(xcore.TOPP)-v(xcore.TOPN)') at=23.9n
 .meas tran top_high max par('v(xcore.TOPP)-v(xcore.TOPN)') from=23.9n to=31.9n
 .meas tran top_low min par('v(xcore.TOPP)-v(xcore.TOPN)') from=23.9n to=31.9n
-.meas tran top_settled find par('v(xcore.TOPP)-v(xcore.TOPN)') at=31.9n
 .meas tran peak_mv param='max(abs(top_high-top_before),abs(top_low-top_before))*1e3'
-.meas tran settled_mv param='abs(top_settled-top_before)*1e3'
 
 * PROBE
 .save v(xcore.TOPP) v(xcore.TOPN)

@@ -167,8 +167,8 @@ def test_quiet_comparator_never_claims_farther_code(code, past, nearer):
             outcomes.append(result.code)
         else:
             assert result.code == code
-            assert result.counts[code] == (1024, 1024)
-            assert result.counts[code + 1] == (0, 1024)
+            assert result.counts[code] == (256, 256)
+            assert result.counts[code + 1] == (0, 256)
             outcomes.append("unresolved")
     assert "unresolved" in outcomes
 
@@ -183,10 +183,10 @@ def test_saturated_counts_continue_in_batches():
 def test_saturated_counts_stop_at_limit():
     result = search(0.0, 0.1 * STEP, reader="saturated")
     assert (result.code, result.resolved) == (-1, False)
-    assert result.counts == {-1: (1024, 1024), 0: (0, 1024)}
-    limited = search(0.0, 0.1 * STEP, reader="saturated", options=["-limit", 256])
-    assert (limited.code, limited.resolved) == (-1, False)
-    assert limited.counts == {-1: (256, 256), 0: (0, 256)}
+    assert result.counts == {-1: (256, 256), 0: (0, 256)}
+    longer = search(0.0, 0.1 * STEP, reader="saturated", options=["-limit", 1024])
+    assert (longer.code, longer.resolved) == (-1, False)
+    assert longer.counts == {-1: (1024, 1024), 0: (0, 1024)}
 
 
 def test_noisy_search_is_resolved():

@@ -82,7 +82,7 @@ proc trim::search {reader args} {
     variable status
 
     # OPTIONS
-    set options [dict create -count 64 -votes 5 -limit 1024]
+    set options [dict create -count 64 -votes 5 -limit 256]
     if {[llength $args] % 2} {
         return -code error -errorcode {TRIM USAGE} "trim: option \"[lindex $args end]\" has no value"
     }

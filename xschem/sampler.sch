@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=VIN}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=BOT_ONB}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=B7}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=VDDA}
-T {128 units: 123 ps lag at 0.86 V, ss_cold, 28 ps of it from the top switch} -40 260 0 0 0.2 0.2 {}
+T {128 units: 255 ps lag at 0.86 V, ss_cold, 150 ps of it from the top switch (sampler_rc)} -40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN6 L=0.15 W=12.5 nf=2 mult=4 ad=1.8125 as=3.625 pd=13.08 ps=26.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 lab=B6}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l10 lab=BOT_ON}

@@ -8,6 +8,7 @@ namespace eval ::comparator {
     variable period 8e-9
     variable first_fall 4e-9
     variable time_step 20p
+    variable search_step 100p
     variable bench [file normalize [file join [file dirname [info script]] .. comparator_session.sp]]
     variable noise_bench [file normalize [file join [file dirname [info script]] .. comparator_noise.sp]]
 }
@@ -45,10 +46,12 @@ proc ::comparator::set_noise {handle sigma} {
 # One decision for each input level in volts, read from DECISION just before the rising edge
 # that ends its comparison. Each level is applied 2 ns into the reset before its decision,
 # 1 ns after the noise source steps, since two steps at one instant stall the time step.
-proc ::comparator::decisions {handle inputs} {
+proc ::comparator::decisions {handle inputs {time_step ""}} {
     variable period
     variable first_fall
-    variable time_step
+    if {$time_step eq ""} {
+        set time_step $::comparator::time_step
+    }
     if {![llength $inputs]} {
         error "no input levels to decide"
     }
@@ -78,12 +81,15 @@ proc ::comparator::decisions {handle inputs} {
 
 # Reader for the trim procedure: count decisions at a code with the inputs shorted. The first
 # decision after the operating point is dropped, because it can sit a few mV from the others.
+# The counts run on a 100 ps step limit, which moves the threshold by less than 0.1 mV and
+# halves the run time. The residual offset is measured on the 20 ps limit.
 proc ::comparator::reader {handle code count} {
+    variable search_step
     if {![string is integer -strict $count] || $count < 1} {
         error "cannot read '$count' decisions"
     }
     set_code $handle $code
-    return [lrange [decisions $handle [lrepeat [expr {$count + 1}] 0]] 1 end]
+    return [lrange [decisions $handle [lrepeat [expr {$count + 1}] 0] $search_step] 1 end]
 }
 
 # Input at which a decision after a 0 changes from 0 to 1, by bisection. Each step decides

@@ -12,8 +12,7 @@ proc ::trimming::run {folder header netlist vdd {noise_scale 1.0}} {
     set handle [comparator::open $folder $header $netlist $vdd]
     set sigma [comparator::noise_sigma $density [comparator::integration_time $handle]]
     comparator::set_noise $handle [expr {$sigma * $noise_scale}]
-    # 256 decisions a code bound the run time where both counts saturate, with the same error.
-    set code [trim::search [list comparator::reader $handle] -limit 256]
+    set code [trim::search [list comparator::reader $handle]]
     comparator::set_noise $handle 0
     comparator::set_code $handle $code
     set unresolved [expr {[trim::status] eq "unresolved"}]
