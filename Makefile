@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 .PHONY: all netlists layout plots cosim test check signoff sim generated sampler-rc crossings clean
 
-all: netlists cosim
+all: netlists layout cosim
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -29,7 +29,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
-	rm -f $@
+	rm -f $@ $(@D)/$*.mag
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@if ! test -s $@; then cat $(@D)/$*.log >&2; echo "layout: $* wrote no GDS" >&2; exit 1; fi
 

@@ -37,6 +37,10 @@ XTRIM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA VSS trim_array
 XSR OUTN OUTP DECISION QB VDDA_SR VSS sr_latch
 xbuf DECISION VSS VSS VDDD VDDD DEC_BUF sky130_fd_sc_hd__buf_2
 
+* Routes between the drawn cells
+.include ../netlist/comparator_wires.spice
+XWIRES OUTP OUTN CLK1 VSS comparator_wires
+
 * The operating point starts the SR latch from a known DECISION (qinit)
 .nodeset v(DECISION)={qinit*vdd}
 

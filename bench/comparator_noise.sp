@@ -27,3 +27,7 @@ Lhold_n VDDA OUTN 1
 xcomparator CLKC CLK1 INP INN OUTP OUTN VDDA 0 comparator
 xtrim_array TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA 0 trim_array
 xsr_latch OUTN OUTP DECISION DECISIONB VDDA 0 sr_latch
+
+* Routes between the drawn cells
+.include ../netlist/comparator_wires.spice
+xcomparator_wires OUTP OUTN CLK1 0 comparator_wires

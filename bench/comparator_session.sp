@@ -37,5 +37,9 @@ xtrim_array TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA 0 trim_array
 xsr_latch OUTN OUTP DECISION DECISIONB VDDA 0 sr_latch
 xdecision_buffer DECISION 0 0 VDDD VDDD DECISION_BUFFERED sky130_fd_sc_hd__buf_2
 
+* Routes between the drawn cells
+.include ../netlist/comparator_wires.spice
+xcomparator_wires OUTP OUTN CLK1 0 comparator_wires
+
 * PROBE
 .save v(DECISION) v(CLKC) v(OUTP) v(OUTN)

@@ -9,7 +9,8 @@ comparator offset at trim codes -16, 0 and +15
 * MEASURES
 * Each offset is a bisection as in comparator_offset, on a decision that follows one 8 mV lower.
 * range_mv is the smaller of offset(+15) and -offset(-16), so it goes negative
-* when either end lies on the wrong side of zero.
+* when either end lies on the wrong side of zero. step_mv is the mean trim step,
+* (offset(+15) - offset(-16)) / 31, which the trim search must keep inside its window.
 
 * PROBE
 .save v(DECISION) v(VDDA)
@@ -88,9 +89,11 @@ let range = upper
 if lower < upper
   let range = lower
 end
+let trimstep = (upper + lower) / 31
 echo "offset_m16_mv = $offset_m16"
 echo "offset_0_mv = $offset_0"
 echo "offset_p15_mv = $offset_p15"
+echo "step_mv = $&trimstep"
 echo "range_mv = $&range"
 .endc
 

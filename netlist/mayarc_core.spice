@@ -1,5 +1,7 @@
 * Mayarc core
 
+.include comparator_wires.spice
+
 .subckt mayarc_core VDDA VSS VREFP VREFN VCM VINP VINN CLK TRACK CMP_EN
 + DACP7 DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0
 + DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
@@ -23,6 +25,7 @@ xcomparator CLKC CLK1 TOPN TOPP OUTP OUTN VDDA VSS comparator
 xclk1_gen CLKC CLK1 VDDA VSS clk1_gen
 xtrim_array TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA VSS trim_array
 xsr_latch OUTN OUTP DECISION DECISIONB VDDA VSS sr_latch
+xcomparator_wires OUTP OUTN CLK1 VSS comparator_wires
 
 * CLOCKS AND PHASES
 xclock_gen CLK TRACK CMP_EN CLKC TOP_ON TOP_ONB BOT_ON BOT_ONB DRV_EN DRV_ENB VDDA VSS clock_gen
@@ -32,7 +35,6 @@ xclock_gen CLK TRACK CMP_EN CLKC TOP_ON TOP_ONB BOT_ON BOT_ONB DRV_EN DRV_ENB VD
 Cw_topp TOPP VSS 6f
 Cw_topn TOPN VSS 6f
 Cw_clkc CLKC VSS 8f
-Cw_clk1 CLK1 VSS 6f
 Cw_decision DECISION VSS 10f
 Cw_top_on TOP_ON VSS 25f
 Cw_top_onb TOP_ONB VSS 25f

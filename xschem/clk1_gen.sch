@@ -101,28 +101,3 @@ C {devices/lab_pin.sym} 660 30 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l63 lab=VSS}
 T {P 3 / N 1.5 drive the ten footers
 (about 35 fF) in under 100 ps at ss_cold} 680 -60 0 0 0.2 0.2 {}
-T {wire loads} -560 220 0 0 0.3 0.3 {}
-C {devices/capa.sym} -560 290 0 0 {name=Cw_nb m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -560 260 0 0 {name=l64 lab=NB}
-C {devices/lab_pin.sym} -560 320 0 0 {name=l65 lab=VSS}
-C {devices/capa.sym} -480 290 0 0 {name=Cw_ns m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -480 260 0 0 {name=l66 lab=NS}
-C {devices/lab_pin.sym} -480 320 0 0 {name=l67 lab=VSS}
-C {devices/capa.sym} -400 290 0 0 {name=Cw_x1 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -400 260 0 0 {name=l68 lab=X1}
-C {devices/lab_pin.sym} -400 320 0 0 {name=l69 lab=VSS}
-C {devices/capa.sym} -320 290 0 0 {name=Cw_d1 m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -320 260 0 0 {name=l70 lab=D1}
-C {devices/lab_pin.sym} -320 320 0 0 {name=l71 lab=VSS}
-C {devices/capa.sym} -240 290 0 0 {name=Cw_db m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -240 260 0 0 {name=l72 lab=DB}
-C {devices/lab_pin.sym} -240 320 0 0 {name=l73 lab=VSS}
-C {devices/capa.sym} -160 290 0 0 {name=Cw_cb m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -160 260 0 0 {name=l74 lab=CB}
-C {devices/lab_pin.sym} -160 320 0 0 {name=l75 lab=VSS}
-C {devices/capa.sym} -80 290 0 0 {name=Cw_nn m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -80 260 0 0 {name=l76 lab=NN}
-C {devices/lab_pin.sym} -80 320 0 0 {name=l77 lab=VSS}
-C {devices/capa.sym} 0 290 0 0 {name=Cw_clkc m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 0 260 0 0 {name=l78 lab=CLKC}
-C {devices/lab_pin.sym} 0 320 0 0 {name=l79 lab=VSS}

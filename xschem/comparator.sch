@@ -119,37 +119,3 @@ C {devices/lab_pin.sym} 480 200 0 0 {name=l66 lab=CLK1}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l68 lab=VSS}
 T {same sizes as the OUTN branches} 560 150 0 0 0.2 0.2 {}
-T {wire loads} -760 380 0 0 0.3 0.3 {}
-C {devices/capa.sym} -760 460 0 0 {name=Cw_outp m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -760 430 0 0 {name=l69 lab=OUTP}
-C {devices/lab_pin.sym} -760 490 0 0 {name=l70 lab=VSS}
-C {devices/capa.sym} -680 460 0 0 {name=Cw_outn m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -680 430 0 0 {name=l71 lab=OUTN}
-C {devices/lab_pin.sym} -680 490 0 0 {name=l72 lab=VSS}
-C {devices/capa.sym} -600 460 0 0 {name=Cw_dn m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -600 430 0 0 {name=l73 lab=DN}
-C {devices/lab_pin.sym} -600 490 0 0 {name=l74 lab=VSS}
-C {devices/capa.sym} -520 460 0 0 {name=Cw_dp m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -520 430 0 0 {name=l75 lab=DP}
-C {devices/lab_pin.sym} -520 490 0 0 {name=l76 lab=VSS}
-C {devices/capa.sym} -440 460 0 0 {name=Cw_tail m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -440 430 0 0 {name=l77 lab=TAIL}
-C {devices/lab_pin.sym} -440 490 0 0 {name=l78 lab=VSS}
-C {devices/capa.sym} -360 460 0 0 {name=Cw_xn[4:0] m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -360 430 0 0 {name=l79 lab=XN[4:0]}
-C {devices/lab_pin.sym} -360 490 0 0 {name=l80 lab=VSS}
-C {devices/capa.sym} -280 460 0 0 {name=Cw_xp[4:0] m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -280 430 0 0 {name=l81 lab=XP[4:0]}
-C {devices/lab_pin.sym} -280 490 0 0 {name=l82 lab=VSS}
-C {devices/capa.sym} -200 460 0 0 {name=Cw_clkc m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -200 430 0 0 {name=l83 lab=CLKC}
-C {devices/lab_pin.sym} -200 490 0 0 {name=l84 lab=VSS}
-C {devices/capa.sym} -120 460 0 0 {name=Cw_clk1 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -120 430 0 0 {name=l85 lab=CLK1}
-C {devices/lab_pin.sym} -120 490 0 0 {name=l86 lab=VSS}
-C {devices/capa.sym} -40 460 0 0 {name=Cw_inp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -40 430 0 0 {name=l87 lab=INP}
-C {devices/lab_pin.sym} -40 490 0 0 {name=l88 lab=VSS}
-C {devices/capa.sym} 40 460 0 0 {name=Cw_inn m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 40 430 0 0 {name=l89 lab=INN}
-C {devices/lab_pin.sym} 40 490 0 0 {name=l90 lab=VSS}

@@ -120,92 +120,55 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l78 lab=TBAR4}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l79 lab=VSS}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l80 lab=VSS}
 T {Units, one instance each} -500 -80 0 0 0.3 0.3 {}
-T {W 0.42 L 0.24: two units of imbalance are one code,
-2.1 mV at ss_cold and 3.3 mV at ff_hot} -500 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MUN0 L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 0.42 L 0.30: two units of imbalance are one code, 2.0 mV at ss_cold
+and 2.4 mV at ff_hot at 1.62 V, extracted with about 15 fF of wiring a node} -500 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 0 0 0 {name=MUN0 L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -30 0 0 {name=l81 lab=TBAR0}
 C {devices/lab_pin.sym} -520 0 0 0 {name=l82 lab=OUTN}
 C {devices/lab_pin.sym} -480 30 0 0 {name=l83 lab=TBAR0}
 C {devices/lab_pin.sym} -480 0 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=MUP0 L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=MUP0 L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=l85 lab=TBUF0}
 C {devices/lab_pin.sym} -420 0 0 0 {name=l86 lab=OUTP}
 C {devices/lab_pin.sym} -380 30 0 0 {name=l87 lab=TBUF0}
 C {devices/lab_pin.sym} -380 0 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -250 0 0 0 {name=MUN1[1:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -250 0 0 0 {name=MUN1[1:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -230 -30 0 0 {name=l89 lab=TBAR1}
 C {devices/lab_pin.sym} -270 0 0 0 {name=l90 lab=OUTN}
 C {devices/lab_pin.sym} -230 30 0 0 {name=l91 lab=TBAR1}
 C {devices/lab_pin.sym} -230 0 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -150 0 0 0 {name=MUP1[1:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -150 0 0 0 {name=MUP1[1:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -130 -30 0 0 {name=l93 lab=TBUF1}
 C {devices/lab_pin.sym} -170 0 0 0 {name=l94 lab=OUTP}
 C {devices/lab_pin.sym} -130 30 0 0 {name=l95 lab=TBUF1}
 C {devices/lab_pin.sym} -130 0 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MUN2[3:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MUN2[3:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l97 lab=TBAR2}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l98 lab=OUTN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l99 lab=TBAR2}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MUP2[3:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MUP2[3:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l101 lab=TBUF2}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l102 lab=OUTP}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l103 lab=TBUF2}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MUN3[7:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 250 0 0 0 {name=MUN3[7:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 270 -30 0 0 {name=l105 lab=TBAR3}
 C {devices/lab_pin.sym} 230 0 0 0 {name=l106 lab=OUTN}
 C {devices/lab_pin.sym} 270 30 0 0 {name=l107 lab=TBAR3}
 C {devices/lab_pin.sym} 270 0 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 350 0 0 0 {name=MUP3[7:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 350 0 0 0 {name=MUP3[7:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 370 -30 0 0 {name=l109 lab=TBUF3}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l110 lab=OUTP}
 C {devices/lab_pin.sym} 370 30 0 0 {name=l111 lab=TBUF3}
 C {devices/lab_pin.sym} 370 0 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MUN4[15:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MUN4[15:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l113 lab=TBUF4}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l114 lab=OUTN}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l115 lab=TBUF4}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MUP4[15:0] L=0.24 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MUP4[15:0] L=0.30 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l117 lab=TBAR4}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l118 lab=OUTP}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l119 lab=TBAR4}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l120 lab=VSS}
-T {wire loads} -500 230 0 0 0.3 0.3 {}
-C {devices/capa.sym} -500 300 0 0 {name=Cw_tbar0 m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -500 270 0 0 {name=l121 lab=TBAR0}
-C {devices/lab_pin.sym} -500 330 0 0 {name=l122 lab=VSS}
-C {devices/capa.sym} -420 300 0 0 {name=Cw_tbuf0 m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -420 270 0 0 {name=l123 lab=TBUF0}
-C {devices/lab_pin.sym} -420 330 0 0 {name=l124 lab=VSS}
-C {devices/capa.sym} -340 300 0 0 {name=Cw_tbar1 m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -340 270 0 0 {name=l125 lab=TBAR1}
-C {devices/lab_pin.sym} -340 330 0 0 {name=l126 lab=VSS}
-C {devices/capa.sym} -260 300 0 0 {name=Cw_tbuf1 m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -260 270 0 0 {name=l127 lab=TBUF1}
-C {devices/lab_pin.sym} -260 330 0 0 {name=l128 lab=VSS}
-C {devices/capa.sym} -180 300 0 0 {name=Cw_tbar2 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -180 270 0 0 {name=l129 lab=TBAR2}
-C {devices/lab_pin.sym} -180 330 0 0 {name=l130 lab=VSS}
-C {devices/capa.sym} -100 300 0 0 {name=Cw_tbuf2 m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -100 270 0 0 {name=l131 lab=TBUF2}
-C {devices/lab_pin.sym} -100 330 0 0 {name=l132 lab=VSS}
-C {devices/capa.sym} -20 300 0 0 {name=Cw_tbar3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -20 270 0 0 {name=l133 lab=TBAR3}
-C {devices/lab_pin.sym} -20 330 0 0 {name=l134 lab=VSS}
-C {devices/capa.sym} 60 300 0 0 {name=Cw_tbuf3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 60 270 0 0 {name=l135 lab=TBUF3}
-C {devices/lab_pin.sym} 60 330 0 0 {name=l136 lab=VSS}
-C {devices/capa.sym} 140 300 0 0 {name=Cw_tbar4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 140 270 0 0 {name=l137 lab=TBAR4}
-C {devices/lab_pin.sym} 140 330 0 0 {name=l138 lab=VSS}
-C {devices/capa.sym} 220 300 0 0 {name=Cw_tbuf4 m=1 value=3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l139 lab=TBUF4}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l140 lab=VSS}
-C {devices/capa.sym} 300 300 0 0 {name=Cw_outp m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 300 270 0 0 {name=l141 lab=OUTP}
-C {devices/lab_pin.sym} 300 330 0 0 {name=l142 lab=VSS}
-C {devices/capa.sym} 380 300 0 0 {name=Cw_outn m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 380 270 0 0 {name=l143 lab=OUTN}
-C {devices/lab_pin.sym} 380 330 0 0 {name=l144 lab=VSS}

@@ -1,0 +1,128 @@
+Comparator decision delay at 2 mV of either sign, with its DAC, trim, CLK1 and latch loads
+
+* OPTIONS
+.options num_threads=1
+
+* PARAMETERS
+.param vin1=-8m vin2=2m vin3=-2m
+
+* FORCE
+VDDA VDDA 0 {vdd}
+VSS VSS 0 0
+
+* CLKC as clock_gen gives it, rising at 1, 9 and 17 ns for 3.9 ns, through a 50 ohm driver
+VCLKC CLKC_SRC 0 PULSE(0 {vdd} 1n 100p 100p 3.8n 8n)
+RCLKC CLKC_SRC CLKC 50
+
+* Input INP - INN for the decisions at 1, 9 and 17 ns, changed while the comparator resets
+VINP INP_SRC 0 PWL(0 {vdd/2+vin1/2} 6n {vdd/2+vin1/2} 6.1n {vdd/2+vin2/2} 14n {vdd/2+vin2/2} 14.1n {vdd/2+vin3/2})
+VINN INN_SRC 0 PWL(0 {vdd/2-vin1/2} 6n {vdd/2-vin1/2} 6.1n {vdd/2-vin2/2} 14n {vdd/2-vin2/2} 14.1n {vdd/2-vin3/2})
+RINP INP_SRC INP 100
+RINN INN_SRC INN 100
+
+* Trim code 0
+VTRIM TRIM0 0 0
+
+* DUT
+XCMP CLKC CLK1 INP INN OUTP OUTN VDDA VSS comparator
+
+* Loads as in the converter: CLK1 from its generator, the trim array at code 0, the SR latch's
+* inputs and the routes between them
+XCK1 CLKC CLK1 VDDA VSS clk1_gen
+XTRIM TRIM0 TRIM0 TRIM0 TRIM0 TRIM0 OUTP OUTN VDDA VSS trim_array
+* The SR latch's input inverters as its schematic draws them, with the latch's gates on their
+* outputs (a 3 um PMOS and a 1 um NMOS, about 5 fF), since the latch is not drawn
+XMPS S OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMNS S OUTN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMPR R OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMNR R OUTP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+CS S VSS 5f
+CR R VSS 5f
+
+* Routes between the drawn cells
+.include ../netlist/comparator_wires.spice
+XWIRES OUTP OUTN CLK1 VSS comparator_wires
+
+* DAC top plate, 3 x 249 fF = 0.75 pF a side
+XCTP1 INP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCTP2 INP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCTP3 INP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCTN1 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCTN2 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+XCTN3 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+
+* MEASURES
+* The first decision (-8 mV) only sets a history. INP > INN discharges DN first, so OUTN
+* falls at +2 mV (second decision, CLKC at 9 ns) and OUTP at -2 mV (third, 17 ns).
+* delay_ns is the worse of CLKC rising through vdd/2 to the losing output falling
+* through vdd/2. The other output must be back above vdd/2 before CLK1 falls.
+
+* PROBE
+.save v(VDDA) v(CLKC) v(CLK1) v(OUTP) v(OUTN)
+
+.control
+set num_threads=1
+tran 10p 19n
+let last = length(time) - 1
+if time[last] < 18.99e-9
+  echo "error: transient did not reach 19 ns"
+  quit 1
+end
+let half = v(VDDA)[0] / 2
+
+* A failed meas keeps the old value, so each result is preset to -1 and checked
+let clkc2 = -1
+let clkc3 = -1
+let outnfall = -1
+let outpfall = -1
+let clk1down2 = -1
+let clk1down3 = -1
+meas tran clkc2 when v(CLKC)=$&half rise=2
+meas tran clkc3 when v(CLKC)=$&half rise=3
+meas tran clk1down2 when v(CLK1)=$&half fall=2
+meas tran clk1down3 when v(CLK1)=$&half fall=3
+meas tran outnfall when v(OUTN)=$&half fall=1 td=9n
+meas tran outpfall when v(OUTP)=$&half fall=1 td=17n
+if clkc2 <= 0 | clkc3 <= 0 | clk1down2 <= 0 | clk1down3 <= 0
+  echo "error: a CLKC or CLK1 edge was not found"
+  quit 1
+end
+if outnfall <= clkc2 | outnfall > clk1down2
+  echo "error: OUTN did not fall during the +2 mV decision"
+  quit 1
+end
+if outpfall <= clkc3 | outpfall > clk1down3
+  echo "error: OUTP did not fall during the -2 mV decision"
+  quit 1
+end
+
+* the winning output, which dips with the other while both integrate, must be back above
+* vdd/2 in the last 100 ps before CLK1 falls
+let holdfrom2 = clk1down2 - 100e-12
+let holdfrom3 = clk1down3 - 100e-12
+let winhold2 = -1
+let winhold3 = -1
+meas tran winhold2 min v(OUTP) from=$&holdfrom2 to=$&clk1down2
+meas tran winhold3 min v(OUTN) from=$&holdfrom3 to=$&clk1down3
+if winhold2 < half | winhold3 < half
+  echo "error: the winning output was not back above vdd/2 before CLK1 fell"
+  quit 1
+end
+let winhold = winhold2
+if winhold3 < winhold2
+  let winhold = winhold3
+end
+
+let positive = 1e9 * (outnfall - clkc2)
+let negative = 1e9 * (outpfall - clkc3)
+let delay = positive
+if negative > positive
+  let delay = negative
+end
+echo "delay_pos_ns = $&positive"
+echo "delay_neg_ns = $&negative"
+echo "win_hold_v = $&winhold"
+echo "delay_ns = $&delay"
+.endc
+
+.end
