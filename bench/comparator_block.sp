@@ -52,6 +52,9 @@ XCTN2 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCTN3 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 * MEASURES
+* The threshold is found first after each history, because code 0 leaves half a trim step of
+* offset by design, which is about 2 mV at tt. Each bisection step decides 8 mV to the side of
+* its level first and reads the second decision from OUTP and OUTN before CLKC falls.
 * The first decision (-8 mV) only sets a history. INP > INN discharges DN first, so OUTN
 * falls at +2 mV (second decision, CLKC at 9 ns) and OUTP at -2 mV (third, 17 ns).
 * delay_ns is the worse of CLKC rising through vdd/2 to the losing output falling
@@ -62,6 +65,54 @@ XCTN3 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 .control
 set num_threads=1
+
+* THRESHOLDS
+foreach history 0 1
+  let low = -16e-3
+  let high = 16e-3
+  let step = 0
+  while step < 10
+    let middle = (low + high) / 2
+    let before = middle - 8e-3
+    if $history = 1
+      let before = middle + 8e-3
+    end
+    alterparam vin1 = $&before
+    alterparam vin2 = $&middle
+    reset
+    tran 20p 12.5n
+    let last = length(time) - 1
+    if time[last] < 12.49e-9
+      echo "error: a threshold transient did not reach 12.5 ns"
+      quit 1
+    end
+    if v(OUTN)[last] < v(OUTP)[last]
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy all
+    let step = step + 1
+  end
+  if high > 15.9e-3 | low < -15.9e-3
+    echo "error: threshold outside +/-16 mV after a $history"
+    quit 1
+  end
+  if $history = 0
+    let threshold0 = (low + high) / 2
+  else
+    let threshold1 = (low + high) / 2
+  end
+end
+let first = threshold0 - 8e-3
+let second = threshold0 + 2e-3
+let third = threshold1 - 2e-3
+alterparam vin1 = $&first
+alterparam vin2 = $&second
+alterparam vin3 = $&third
+reset
+
+* DELAYS
 tran 10p 19n
 let last = length(time) - 1
 if time[last] < 18.99e-9
@@ -119,6 +170,10 @@ let delay = positive
 if negative > positive
   let delay = negative
 end
+let after0 = 1e3 * threshold0
+let after1 = 1e3 * threshold1
+echo "threshold_after0_mv = $&after0"
+echo "threshold_after1_mv = $&after1"
 echo "delay_pos_ns = $&positive"
 echo "delay_neg_ns = $&negative"
 echo "win_hold_v = $&winhold"

@@ -5,6 +5,9 @@
 * integrate the input pairs' current as they do in a decision. Only this noise estimate
 * biases the comparator from sources.
 
+* ngspice has no .noise under KLU, which the converter's configuration selects
+.options sparse
+
 * FORCE
 Vvdda VDDA 0 {vdd}
 Vclkc CLKC 0 {vdd}

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Every figure here comes from a simulation of the schematics with estimated wire loads, in the bench named beside it or in a hand run of that bench's deck with more nodes saved. No layout exists yet.
+Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Each figure names the bench that gave it, or a hand run of that bench's deck with more nodes saved, and says whether the comparator, trim array and CLK1 generator were simulated as schematics with estimated wire loads or from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice). The other cells are schematics in every run.
 
 Tools and benches
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reading and arithmetic, with each finding backed by a failing case. A second reading of the plan added R1 and R2. Every fix below is part of the design, and no requirement was eased for any of them.
+The plan was reviewed against the specification before any design work, by reading and arithmetic, with each finding backed by a failing case. A second reading of the plan added R1 and R2. The review of the first build, by reading its netlists and decks and by runs of its benches, added A1 to A6, and a second reading of the revised plan added B1 to B4. Every fix below is part of the design, and no requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed against the specification before any design work, by readi
      - A configuration of kind models runs neither DRC nor LVS, so errors in the drawn blocks would pass.
      - High
      - The comparator, trim_array and clk1_gen each get a configuration of kind analog when their drawing starts.
-     - Not built yet: the layouts stand in signoff/pending.
+     - ``signoff run`` on signoff/comparator.toml, trim_array.toml and clk1_gen.toml runs Magic and KLayout DRC, LVS and extraction, and the planted branch on the wrong input fails LVS there.
    * - F8
      - The first CI estimate of 25 minutes missed most of the mismatch runs.
      - Low
