@@ -60,8 +60,83 @@ First decision after the operating point
 Trim procedure against a quiet comparator
    The .noise estimate of the comparator's input noise is about 0.24 mV at tt and 1.62 V (trim_search), against a step of 2.9 mV. With nominal devices the balance lies midway between codes -1 and 0, so both counts saturate (all ones against all zeros) by design, and with mismatch 32 of the 80 trim searches of the CI run did the same. Stopping with an error there failed every nominal part and half of the others. The procedure now keeps the lower code and reports the search unresolved. Both residuals then lie beyond the band that the noise resolves, so the worst residual is one step less that band, and the step, not the procedure, sets how close an unresolved part can be.
 
+Trim window
+   The trim step at 1.62 V must be large enough for the range and small enough for the residual offset. A search that ends unresolved keeps a code up to one step s, less the band b that the noise resolves, from balance. A sweep of trim/trim.tcl against the test comparator in tests/cases, 200 offsets spread over one step, left no residual beyond 2 mV at s = 2.5 mV with the full .noise estimate of 0.24 mV, 2 at 2.6 mV and 16 at 2.9 mV. With half that noise, as in residual_offset_half_noise, it left none at 2.3 mV and 3 at 2.4 mV. On the other side, with the offset at code 0 written as half a step plus a systematic part d, the range at code -16 is 15.5 s - d. The extracted core gives d = 0.51 mV at ss_cold and 1.62 V, so the range of 30 mV needs s of at least 1.97 mV there. The window is therefore about 1.97 mV at ss_cold to 2.3 mV at ff_hot, while the step's spread from ss_cold to ff_hot is 1.19 (1.157 on the schematic), which fills it. The extracted steps at 1.62 V are 2.001 mV at ss_cold, 2.288 mV at tt and 2.381 mV at ff_hot, with ranges of 30.46, 34.76 and 36.13 mV (trim_range at vdd = 1.62, printed as step_mv and offset_0_mv). The ff_hot step lies 0.08 mV past the half-noise sweep's clean point, so residual_offset_half_noise is held by its samples, not by this arithmetic. Narrowing the spread needs an input current that follows the corner less, which the present comparator does not allow without a new drawing.
+
+Kickback left on the top plates
+   kickback once printed 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. A hand run of its deck at ss_hot that saved the top plates and the comparator's inner nodes across the reset showed that the baseline, read at 23.9 ns, fell while the MSB trial was still settling: TOPP - TOPN was 6.12 mV there and 2.04 mV once settled, and the charge left on the plates across the reset was about 4 µV. The settled figure was a measure of DAC settling, and it was removed. kickback_history now decides twice on the floating plates of the whole core, first at code 224 or 128, well clear of the input, and then at code 160 near the threshold by bisection, and prints the threshold's shift between the two histories. On the extracted core it is 0.125 mV at tt and ss_cold, 0.281 mV at ss_hot and 0.094 mV at ff_hot (``signoff run signoff/mayarc.toml`` before the DAC drivers below), against the project's own limit of 0.5 mV. About 0.28 mV of the ss_hot figure follows the different DAC settling of the two histories.
+
+MSB trial at ss_hot (open)
+   The same hand run shows the MSB trial still 4 mV from its final level when the first decision starts at ss_hot, about half an LSB at the top plates. It is a fixed error on the MSB decision alone, so it moves only the transition at mid-scale. The eight DC inputs lie at least 0.11 LSB from a transition and do not show it, and no bench measures it yet.
+
 Kickback (open)
-   The top plates swing by 19.6 mV (ss_cold) to 52.8 mV (ff_hot) during one decision at 2 mV (kickback), against the stretch row's 3.9 mV. They return to within 0.1 mV of their level by the next reset at tt and ff_hot, since the charge on the floating plates is kept, but 1.4 mV and 4.1 mV remain at ss_cold and ss_hot, whose cause was not looked into. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
+   The top plates swing by 18.9 mV (ss_cold) to 54.2 mV (ff_hot) during one decision at 2 mV (kickback, extracted core), against the stretch row's 3.9 mV. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
+
+Layout
+------
+
+Each drawn cell is placed and wired by its own Magic script (layout/NAME.tcl), and ``signoff run signoff/NAME.toml`` runs DRC, LVS and capacitance extraction on it. Areas and wiring capacitance from those runs: comparator 495.0 µm² and 98.1 fF, trim array 900.5 µm² and 202.0 fF, CLK1 generator 535.1 µm² and 37.8 fF.
+
+Stale layout under a new one
+   Magic's ``load`` of a cell name whose .mag file already exists in the folder opens that file, and the script then drew the new layout over the old one. After a change of the trim array's rows this shorted OUTP to OUTN, which LVS reported as a merged net. The make rule deletes the .mag and .gds before it runs a script.
+
+Trim rows facing unequal neighbours
+   The trim array first held its rows as OUTP, OUTN, OUTN, OUTP between two dummy rows. The outer OUTP rows faced the dummies and OUTP carried 1.1 fF more wiring than OUTN, which showed as a systematic offset of about 2 mV in trim_range on the extracted netlist. The rows now alternate OUTP, OUTN, OUTP, OUTN, so each net has one dummy row and three rows of the other net beside its own, and the two nodes carry 38.06 and 38.98 fF at code 0 (trim_array_block), half a unit apart as in the schematic.
+
+Trim range lost to wiring
+   Extraction adds about 15 fF of wiring to each of OUTP and OUTN, most of it the control-track stubs beside the gate rows, and with units of L 0.24 µm the step at 1.62 V fell to 1.61 mV at ss_cold, for a range of 24.4 mV against the specification's 30 mV (trim_range at vdd = 1.62, extracted). The units are now W 0.42 µm and L 0.30 µm, which brings the step to 1.51 fF of C(OUTP) - C(OUTN) (trim_array_block) and the range at ss_cold and 1.62 V to 30.46 mV. L 0.35 µm gave 1.79 fF, which puts the ff_hot step outside the window below.
+
+CLK1 wider after extraction
+   The extracted CLK1 generator gives pulses of 0.88 to 1.46 ns (clk1_gen_block, ss_cold worst), against 0.68 to 1.11 ns on the schematic, because its starved node carries the cell's wiring. The pulse still ends after the slowest 2 mV decision at every corner and stays inside the 1.6 ns of the cell's own row.
+
+Winning output below the latch threshold at ss_hot
+   On the extracted core the comparator's delay at 2 mV is 1.48 ns at ss_hot (comparator_delay), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once, outside CI, at the crossings of the specification's ranges that the four corners leave out: ss at -40 °C (ss_cold), ff at 85 °C and 1.62 V (ff_hot_1v62), ss at -40 °C and 1.62 V with resistors and capacitors low (ss_cold_passives_low), and ff at 85 °C and 1.98 V with resistors and capacitors high (ff_hot_passives_high). The comparator, trim array and CLK1 generator were extracted, and the kickback runs already had the DAC drivers of the section below. Every binding row held, so no case was added to the project's corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold
+     - ff_hot_1v62
+     - ss_cold_passives_low
+     - ff_hot_passives_high
+   * - comparator_delay, delay at 2 mV (ns, at most 1.5)
+     - 1.460
+     - 1.022
+     - 1.467
+     - 0.764
+   * - comparator_delay, winning output in the last 100 ps of CLK1 (V)
+     - 1.49
+     - 1.25
+     - 0.96
+     - 1.85
+   * - trim_range, range (mV, at least 30)
+     - 30.46
+     - 36.13
+     - 30.51
+     - 50.27
+   * - trim_range, step at code 0 (mV)
+     - 2.001
+     - 2.381
+     - 2.005
+     - 3.312
+   * - sampler_rc, worst tracking time constant (ps)
+     - 255.2
+     - 52.6
+     - 175.7
+     - 43.5
+   * - kickback, peak on the top plates (mV, stretch 3.9)
+     - 18.5
+     - 36.1
+     - 12.0
+     - 35.5
+
+The closest cases are the delay at ss_cold with passives low, 2.2 % inside its limit, where the shorter CLK1 of a low bias resistor leaves the winning output only 0.15 V above vdd/2 as CLK1 ends, and the range at ss_cold, 1.5 % inside. The sampler's lag at ss_cold is the open item of the sampler below.
 
 Sampler, DAC and clocks
 -----------------------
@@ -74,6 +149,11 @@ MSB trial short at ss_cold
 
 Top plates pulled down by their own switch
    With a 420 µm NMOS top-plate switch, its channel charge and gate overlap pulled both top plates from 0.81 V to 0.64 V as it opened at ss_cold. At that common mode the comparator decided 14 to 32 mV wrongly, and adc_dc missed by 10 LSB at ss_cold in the first whole sign-off run. The switch is now 80 µm, which leaves the common mode at 0.77 V and every code of the ss_cold case right in a rerun of its first conversion. Its R·C on the whole array rises from 30 to 150 ps at ss_cold, but it is shared by every group at one fixed level, so it delays the sample linearly and does not distort it.
+
+Codes one high on the negative half at ff_hot (open)
+   At ff_hot adc_dc read 7 for -0.95 V (ideal 6) and 179 for +0.407 V (ideal 180), and inputs a quarter LSB from a transition read high on the negative half and low at the top, a gain below 1 of about 0.4 % with an offset. Hand runs of the whole converter with the extracted core, the top plates and the trial code saved, at trim code -1, located it. Just before each decision the plates held the right difference within 0.14 LSB, yet the comparator decided against 1.6 to 2.4 mV of the right sign: within 250 ps of CLKC the difference moved from +2.38 to -1.79 mV while the common mode fell by 52 mV. The comparator kicks both plates down as it fires, and each plate recovers through the drivers that hold its bottom plates. At code c the p array has c units on PMOS legs from VREFP and the rest on NMOS legs from VREFN, and the n array the reverse, so a difference between the legs turns the common-mode kick into a differential step proportional to 2c/256 - 1, during the decision. The B7 legs measured 164 Ω (PMOS) and 336 Ω (NMOS) at ff_hot, 382 and 339 Ω at ss_cold. Bisections of the threshold at codes 8, 128 and 248 at ff_hot gave -0.156, +0.388 and +0.820 LSB from the DAC level, unchanged with ideal references (-0.164 and +0.828 at the ends), while unity buffers between the plates and the comparator, which keep the kick off the plates, left +0.452 and +0.252. Sampled charge, settled DAC levels, the dummy and the references were ruled out by a static deck that samples, holds a code with the comparator idle and reads the settled plates: its error at ±0.93 V is ±0.16 LSB at tt and ±0.08 LSB at ff_hot, a gain slightly above 1 whose cause was not examined.
+
+   The NMOS pairs of B3 to B7 are now 4/3 as wide (B7 at 243 Ω at ff_hot and 254 Ω at ss_cold). Twenty inputs a quarter LSB either side of transitions at codes 4, 8, 37, 64, 100, 156, 192, 219, 248 and 252, converted by the same deck at trim code -1, read 0, 9 and 0 codes wrong at tt, ff_hot and ss_cold before the change, and 0, 2 and 2 after it. At ff_hot -939.45 and -712.89 mV still read one high, and at ss_cold +935.55 and +966.80 mV read one high, since the wider NMOS leg is now the stronger one there. NMOS pairs 1.5 times as wide left none wrong at ff_hot but three at tt, so no single driver size clears every corner while the kick stays on the plates. The kick can only be cut inside the comparator, which needs a new drawing, and the item stays in signoff/pending.
 
 Sampler tracking at ss_cold (open)
    The worst tracking lag is 255 ps at 0.86 V input at ss_cold and 151 ps at ss_hot (``make sampler-rc``, schematic), of which the shared top-plate switch is 150 and 89 ps. Before the top switch was cut, the same run gave 135 and 80 ps. The plan asks for 100 ps. The bottom-plate gates alone leave about 105 ps at ss_cold, because the low-threshold PMOS's own channel capacitance adds to its R·C near threshold, and even a 600 µm PMOS leaves about 70 ps on a fixed load. The plan's fallback, a bootstrapped NMOS, needs its own review and is not built. The lag spreads by about 70 ps over the input range.

@@ -62,3 +62,53 @@ The plan was reviewed against the specification before any design work, by readi
      - Medium
      - When both counts are saturated the procedure counts further batches of 64 until one code gives mixed decisions. At its limit (1024 decisions a code, 256 in the benches) it keeps the lower code and reports the search unresolved, never as a choice. Stopping with an error there, as first built, failed every part with nominal devices, whose balance lies midway between codes -1 and 0 by design. An unresolved part can be left up to one step less the band that its noise resolves, so the residual row is held by the step size.
      - pytest cases with noise a tenth of a step, which must never report the farther code as resolved; trim_search and adc_dc print trim_unresolved, and the project's own row residual_offset_half_noise runs trim_search with half the estimated noise at tt and ff_hot, 5 samples each.
+   * - A1
+     - kickback printed 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. On floating plates a shift that follows the previous decision is a history error of up to half an LSB on the next bit, and the comparator benches drive their inputs from 100 Ω, which hides it.
+     - High
+     - A hand run of kickback at ss_hot with the top plates and the comparator's inner nodes saved across the reset put the cause in the measure, not the circuit. Its baseline was read at 23.9 ns, while the MSB trial was still settling (TOPP - TOPN 6.12 mV there against 2.04 mV at the end), and the charge left across the reset was about 4 µV. The settled figure was removed, and kickback_history decides twice on floating plates, first well clear of the input with either sign and then by bisection near the threshold, and prints the threshold's shift between the two histories. Its own row history_shift holds it to 0.5 mV at every corner, because a shift that follows each decision adds about its own size in rms error and 0.5 mV rms in quadrature with the SNDR budget costs about 0.1 dB.
+     - history_shift in ``signoff run signoff/mayarc.toml`` at every corner, extracted core: @HS@.
+   * - A2
+     - Extraction adds wiring to OUTP and OUTN, which shrinks the trim step and the range, and the step at 1.62 V must stay between the range at ss_cold and the residual offset at ff_hot, a window that the schematic's 2.17 to 2.51 mV already filled.
+     - High
+     - The routes between the drawn cells were budgeted from the placement (B1). The trim rows alternate so that OUTP and OUTN carry the same wiring, and the trim unit was lengthened from L 0.24 to 0.30 µm for the extracted load. trim_range prints step_mv and offset_0_mv, and the design notes hold the window's arithmetic (Trim window).
+     - trim_range at vdd = 1.62, extracted: step 2.001, 2.288 and 2.381 mV and range 30.46, 34.76 and 36.13 mV at ss_cold, tt and ff_hot. residual_offset and residual_offset_half_noise in the same run as A1: @RES@.
+   * - A3
+     - trim/trim.tcl shipped with 1024 decisions a code while trim_search and adc_dc ran 256.
+     - Medium
+     - The procedure's default limit is 256 decisions a code, and the benches call it without options. At 256 decisions the nearest-half rule resolves a code whose threshold lies within about 2.7 σ of the input noise, about 0.6 mV at tt and 1.62 V.
+     - tests/test_trim.py and trim_search, both on the default.
+   * - A4
+     - The first landing's CI took 35 minutes on schematics, 157 CPU-minutes of it in trim_search, against the 30 minutes that the specification aims at, and extracted netlists are slower.
+     - Medium
+     - The trim counts run on a 100 ps step limit and the residual on 20 ps, and the converter's runs use the KLU solver, which gave the same decisions as Sparse 1.3 in 10 % less time. The same samples, corners and decisions are simulated.
+     - @CI@
+   * - A5
+     - xschem/sampler.sch still gave the top switch's share of the MSB gate's lag from before the switch was cut to 80 µm.
+     - Low
+     - The note now gives 255 ps at 0.86 V and ss_cold, 150 ps of it from the top switch.
+     - ``make sampler-rc``, outside CI.
+   * - A6
+     - At ff_hot adc_dc read code 7 for -0.95 V (ideal 6, 0.6 LSB below the 6/7 transition), and eight of sixteen inputs a quarter LSB from a transition read one code off, high on the negative half and low at the top: a gain below 1 of about half a percent with an offset, growing from ss_cold to ff_hot.
+     - Medium
+     - The comparator's common-mode kick of about 50 mV recovers through the DAC drivers, and at ff_hot the NMOS legs had twice the PMOS legs' resistance, which turned the kick into a differential step proportional to the code during the decision (design notes, Codes one high on the negative half at ff_hot). The NMOS pairs of B3 to B7 are 4/3 as wide. This is a partial fix: no driver size clears every corner while the kick reaches the plates, and a static gain of about +0.16 LSB at the range ends at tt was not examined.
+     - Hand runs of the converter outside CI, 20 inputs a quarter LSB either side of transitions at trim code -1: 0, 9 and 0 codes wrong at tt, ff_hot and ss_cold before, 0, 2 and 2 after. dc_codes at every corner in ``signoff run signoff/mayarc.toml``. Open in signoff/pending.
+   * - B1
+     - OUTP, OUTN and CLK1 ran between the drawn cells as bare nets, so once the cells lost their wire loads no extracted netlist held these routes, and 1 to 2 fF on OUTP moves the trim step by 1.5 to 3 %.
+     - High
+     - netlist/comparator_wires.spice holds the routes' capacitance, estimated from the drawn placement (2.5 fF on each of OUTP and OUTN, 6 fF on CLK1), and is instanced in mayarc_core.spice and in every bench that holds the comparator.
+     - Every row of ``signoff run signoff/mayarc.toml`` and the block rows of signoff/comparator.toml and clk1_gen.toml.
+   * - B2
+     - Some slips that look serious move no row, so a planted fault must be shown to move its row before it is listed.
+     - Medium
+     - Each fault was run on a patched copy first. CLK1 footers driven by CLKC raised the supply current at tt from @CUR@ to 255.0 µA, below the 280 µA limit, so it is not listed. The SR latch's set inverter drawn with a PMOS of L 1.5 µm for 0.15 µm gave a delay at 2 mV of 2.91 ns at ss_hot and is listed, as is a parallel branch of the comparator's layout on the wrong input, which LVS refuses.
+     - The faults check of ``signoff run`` on signoff/mayarc.toml and signoff/comparator.toml.
+   * - B3
+     - A history shift of 1.8 mV alone would take the SNDR from about 47.5 to 46 dB, unseen by a model without it.
+     - High
+     - history_shift holds the shift to 0.5 mV at every corner (A1), so the model can state that it leaves it out.
+     - history_shift as in A1. The model is not built yet.
+   * - B4
+     - The model, the logic flow and their runs add about 300 CPU-minutes in all, over 37 minutes of CI on 8 cores.
+     - Medium
+     - Not built yet, with the model and the logic flow.
+     - The CI time is reported with A4.

@@ -2,12 +2,18 @@
 
 # GROUPS
 # name units | driver PMOS W nf, NMOS W nf (each of the series pair) | pre-driver PMOS W, NMOS W | bottom-plate wire fF | reason
+# The NMOS pairs of B3 to B7 are 4/3 of the width that matches the PMOS at ss_cold. The
+# comparator kicks both top plates down by up to 53 mV as it fires, and each plate recovers
+# through the legs holding its bottom plates, so unequal legs turn the kick into a differential
+# step that follows the code (a gain error of 0.4 % at ff_hot with the NMOS at twice the PMOS
+# resistance). At 4/3 the NMOS leg stays a little weaker at ff_hot, which offsets the opposite
+# gain error of the sampled charge.
 set groups {
-    {7 128 44 4 6 1 6 3 5 "pairs 44 and 6: 374 and 334 ohm at ss_cold, R*C 0.21 ns on 571 fF of plate"}
-    {6 64 22 2 3 1 3 1.5 4 "half of B7"}
-    {5 32 11 1 1.5 1 1.5 0.75 3 "half of B6"}
-    {4 16 5.5 1 0.8 1 1 0.5 2 "half of B5"}
-    {3 8 2.8 1 0.55 1 1 0.42 1.5 "NMOS 0.55 because narrow devices lose drive"}
+    {7 128 44 4 8 2 6 3 5 "pairs 44 and 8: 382 and 254 ohm at ss_cold, 164 and 243 at ff_hot, R*C 0.22 ns on 571 fF of plate"}
+    {6 64 22 2 4 1 3 1.5 4 "half of B7"}
+    {5 32 11 1 2 1 1.5 0.75 3 "half of B6"}
+    {4 16 5.5 1 1.1 1 1 0.5 2 "half of B5"}
+    {3 8 2.8 1 0.74 1 1 0.42 1.5 "NMOS 0.74, 4/3 of the 0.55 that narrow devices need"}
     {2 4 1.4 1 0.42 1 1 0.42 1 "half of B3"}
     {1 2 0.9 1 0.42 1 1 0.42 1 "rounded up for junction and wire load, NMOS at its minimum"}
     {0 1 0.6 1 0.42 1 1 0.42 0.5 "R*C 0.2 ns with the wire load"}

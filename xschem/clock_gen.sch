@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 720 1830 0 0 {name=l205 lab=DRV_EN}
 C {devices/lab_pin.sym} 680 1860 0 0 {name=l206 lab=drv_x}
 C {devices/lab_pin.sym} 720 1890 0 0 {name=l207 lab=VSS}
 C {devices/lab_pin.sym} 720 1860 0 0 {name=l208 lab=VSS}
-T {into the enable NMOS of 2 x 9 drivers, 27 um in all} 660 1920 0 0 0.2 0.2 {}
+T {into the enable NMOS of 2 x 9 drivers, 35 um in all} 660 1920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1740 0 0 {name=MDD3P L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1860 0 0 {name=MDD3N L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1710 0 0 {name=l241 lab=VDDA}
