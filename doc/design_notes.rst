@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Each figure names the bench that gave it, or a hand run of that bench's deck with more nodes saved, and says whether the comparator, trim array and CLK1 generator were simulated as schematics with estimated wire loads or from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice). The other cells are schematics in every run.
+Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Each figure names the bench that gave it, or a hand run of that bench's deck with more nodes saved. Figures come from the schematics with estimated wire loads unless they are marked extracted, in which case the comparator, trim array and CLK1 generator were simulated from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice). The other cells are schematics in every run.
 
 Tools and benches
 -----------------
@@ -43,7 +43,7 @@ Trim step spread of 2.3 to 2.8 across corners
    The input current followed VCM - Vt. A minimum tail, low-threshold latch NMOS, limiting footers and 4/0.35 input devices bring the spread to 1.64 (2.09 mV at ss_cold to 3.44 mV at ff_hot, from the offsets of trim_range).
 
 Regeneration stalled at ss_cold
-   With standard-threshold latch NMOS, Vtn + |Vtp| is about VDDA at -40 °C and 1.62 V. The latch NMOS are nfet_01v8_lvt.
+   With standard-threshold latch NMOS, Vtn + \|Vtp\| is about VDDA at -40 °C and 1.62 V. The latch NMOS are nfet_01v8_lvt.
 
 A wrong 2 mV decision at ss_cold
    Reset PMOS of 0.5 µm left the outputs about 10 mV low at the next evaluation. They are now 2 µm.
@@ -64,10 +64,10 @@ Trim window
    The trim step at 1.62 V must be large enough for the range and small enough for the residual offset. A search that ends unresolved keeps a code up to one step s, less the band b that the noise resolves, from balance. A sweep of trim/trim.tcl against the test comparator in tests/cases, 200 offsets spread over one step, left no residual beyond 2 mV at s = 2.5 mV with the full .noise estimate of 0.24 mV, 2 at 2.6 mV and 16 at 2.9 mV. With half that noise, as in residual_offset_half_noise, it left none at 2.3 mV and 3 at 2.4 mV. On the other side, with the offset at code 0 written as half a step plus a systematic part d, the range at code -16 is 15.5 s - d. The extracted core gives d = 0.51 mV at ss_cold and 1.62 V, so the range of 30 mV needs s of at least 1.97 mV there. The window is therefore about 1.97 mV at ss_cold to 2.3 mV at ff_hot, while the step's spread from ss_cold to ff_hot is 1.19 (1.157 on the schematic), which fills it. The extracted steps at 1.62 V are 2.001 mV at ss_cold, 2.288 mV at tt and 2.381 mV at ff_hot, with ranges of 30.46, 34.76 and 36.13 mV (trim_range at vdd = 1.62, printed as step_mv and offset_0_mv). The ff_hot step lies 0.08 mV past the half-noise sweep's clean point, so residual_offset_half_noise is held by its samples, not by this arithmetic. Narrowing the spread needs an input current that follows the corner less, which the present comparator does not allow without a new drawing.
 
 Kickback left on the top plates
-   kickback once printed 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. A hand run of its deck at ss_hot that saved the top plates and the comparator's inner nodes across the reset showed that the baseline, read at 23.9 ns, fell while the MSB trial was still settling: TOPP - TOPN was 6.12 mV there and 2.04 mV once settled, and the charge left on the plates across the reset was about 4 µV. The settled figure was a measure of DAC settling, and it was removed. kickback_history now decides twice on the floating plates of the whole core, first at code 224 or 128, well clear of the input, and then at code 160 near the threshold by bisection, and prints the threshold's shift between the two histories. On the extracted core it is 0.125 mV at tt and ss_cold, 0.281 mV at ss_hot and 0.094 mV at ff_hot (``signoff run signoff/mayarc.toml`` before the DAC drivers below), against the project's own limit of 0.5 mV. About 0.28 mV of the ss_hot figure follows the different DAC settling of the two histories.
+   kickback once printed (schematic) 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. A hand run of its deck at ss_hot that saved the top plates and the comparator's inner nodes across the reset showed that the baseline, read at 23.9 ns, fell while the MSB trial was still settling: TOPP - TOPN was 6.12 mV there and 2.04 mV once settled, and the charge left on the plates across the reset was about 4 µV. The settled figure was a measure of DAC settling, and it was removed. kickback_history now decides twice on the floating plates of the whole core, first at code 224 or 128, well clear of the input, and then at code 160 near the threshold by bisection, and prints the threshold's shift between the two histories. On the extracted core it is 0.125 mV at tt and ss_cold, 0.281 mV at ss_hot and 0.094 mV at ff_hot (``signoff run signoff/mayarc.toml`` before the DAC drivers below), against the project's own limit of 0.5 mV. About 0.28 mV of the ss_hot figure follows the different DAC settling of the two histories.
 
 MSB trial at ss_hot (open)
-   The same hand run shows the MSB trial still 4 mV from its final level when the first decision starts at ss_hot, about half an LSB at the top plates. It is a fixed error on the MSB decision alone, so it moves only the transition at mid-scale. The eight DC inputs lie at least 0.11 LSB from a transition and do not show it, and no bench measures it yet.
+   The same hand run (schematic) shows the MSB trial still 4 mV from its final level when the first decision starts at ss_hot, about half an LSB at the top plates. It is a fixed error on the MSB decision alone, so it moves only the transition at mid-scale. The eight DC inputs lie at least 0.11 LSB from a transition and do not show it, and no bench measures it yet.
 
 Kickback (open)
    The top plates swing by 18.9 mV (ss_cold) to 54.2 mV (ff_hot) during one decision at 2 mV (kickback, extracted core), against the stretch row's 3.9 mV. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
@@ -75,7 +75,7 @@ Kickback (open)
 Layout
 ------
 
-Each drawn cell is placed and wired by its own Magic script (layout/NAME.tcl), and ``signoff run signoff/NAME.toml`` runs DRC, LVS and capacitance extraction on it. Areas and wiring capacitance from those runs: comparator 495.0 µm² and 98.1 fF, trim array 900.5 µm² and 202.0 fF, CLK1 generator 535.1 µm² and 37.8 fF.
+Each drawn cell is placed and wired by its own Magic script (layout/NAME.tcl), and ``signoff run signoff/NAME.toml`` runs DRC, LVS and capacitance extraction on it. Figures in this section are extracted unless marked schematic. Areas and wiring capacitance from those runs: comparator 495.0 µm² and 98.1 fF, trim array 900.5 µm² and 202.0 fF, CLK1 generator 535.1 µm² and 37.8 fF.
 
 Stale layout under a new one
    Magic's ``load`` of a cell name whose .mag file already exists in the folder opens that file, and the script then drew the new layout over the old one. After a change of the trim array's rows this shorted OUTP to OUTN, which LVS reported as a merged net. The make rule deletes the .mag and .gds before it runs a script.

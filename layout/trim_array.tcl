@@ -143,6 +143,17 @@ set ring_right [expr {[column_x 17] + 1.0}]
 set array_top [expr {[row_y 0] + 0.9}]
 set array_bottom [expr {[row_y 5] - 0.9}]
 
+# Strap from a unit's tied source and drain to the control track of its side
+proc track_strap {x y side} {
+    if {$side eq "P"} {
+        rect metal1 [expr {$x - 0.53}] [expr {$y - 0.43}] [expr {$x + 0.145}] [expr {$y - 0.17}]
+        via1 [expr {$x - 0.35}] [expr {$y - 0.30}]
+    } else {
+        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.43}] [expr {$x + 0.53}] [expr {$y - 0.17}]
+        via1 [expr {$x + 0.35}] [expr {$y - 0.30}]
+    }
+}
+
 # Units and dummies
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
@@ -157,13 +168,7 @@ for {set r 0} {$r < $rows} {incr r} {
             rect locali [expr {$x - $tie_half}] [expr {$y - 0.385}] [expr {$x + $tie_half}] [expr {$y - 0.215}]
             mcon $x [expr {$y + 0.33}]
             mcon $x [expr {$y - 0.30}]
-            if {$side eq "P"} {
-                rect metal1 [expr {$x - 0.53}] [expr {$y - 0.43}] [expr {$x + 0.145}] [expr {$y - 0.17}]
-                via1 [expr {$x - 0.35}] [expr {$y - 0.30}]
-            } else {
-                rect metal1 [expr {$x - 0.145}] [expr {$y - 0.43}] [expr {$x + 0.53}] [expr {$y - 0.17}]
-                via1 [expr {$x + 0.35}] [expr {$y - 0.30}]
-            }
+            track_strap $x $y $side
             continue
         }
 
@@ -180,13 +185,7 @@ for {set r 0} {$r < $rows} {incr r} {
         } else {
             # spare places of the group 0 column, tied through the upper track segments
             mcon $x [expr {$y - 0.30}]
-            if {$side eq "P"} {
-                rect metal1 [expr {$x - 0.53}] [expr {$y - 0.43}] [expr {$x + 0.145}] [expr {$y - 0.17}]
-                via1 [expr {$x - 0.35}] [expr {$y - 0.30}]
-            } else {
-                rect metal1 [expr {$x - 0.145}] [expr {$y - 0.43}] [expr {$x + 0.53}] [expr {$y - 0.17}]
-                via1 [expr {$x + 0.35}] [expr {$y - 0.30}]
-            }
+            track_strap $x $y $side
         }
     }
 }

@@ -59,13 +59,16 @@ The SAR logic (rtl/sar_logic.sv) has clk, rst_n (asynchronous, active low) and d
 
 ## Using it
 
-The project needs these tools on the PATH: `signoff` (the sign-off command, read `signoff help`), ngspice 45 with d_cosim, Verilator, xschem, Tcl 8.6, Python 3 with pytest, GNU make, and the sky130A PDK under $PDK_ROOT.
+The project needs these tools on the PATH: `signoff` (the sign-off command, read `signoff help`), ngspice 45 with d_cosim, Verilator, xschem, Magic, Tcl 8.6, Python 3 with pytest, GNU make, and the sky130A PDK under $PDK_ROOT. `make plots` also needs a Python with the klayout module, taken from $PYTHON_EXE when it is set.
 
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells, builds the logic library, and converts the eight DC inputs on the whole converter at typical, printing each code |
 | `make check` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/ (the CI test command) |
+| `make layout` | runs the Magic scripts of the comparator, trim array and CLK1 generator into build/layout |
+| `make plots` | writes the layout pictures in doc/ from the GDS |
 | `make sampler-rc CORNER=ss_cold` | the sampler's worst tracking time constant over the input range, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (design notes, Crossings) |
 
 A whole `make check` took 34 minutes on 8 cores in the run above, most of it in the 80 trim searches (173 CPU-minutes) and the 10 searches with half the noise (32 CPU-minutes). The four converter runs of adc_dc took 7 minutes each.
 
@@ -76,11 +79,12 @@ A whole `make check` took 34 minutes on 8 cores in the run above, most of it in 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
-| netlist/ | mayarc_core.spice, the hand-written core above the leaf cells |
+| layout/ | Magic scripts that draw the comparator, trim array and CLK1 generator |
+| netlist/ | mayarc_core.spice, the hand-written core above the leaf cells, and the estimated routes between the drawn cells |
 | rtl/ | the SAR logic |
 | bench/ | ngspice testbenches, their Tcl drivers and the d_cosim wrapper |
 | trim/ | the production trim procedure |
 | scripts/ | cdac.tcl, which types out the capacitor array |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design notes |
-| tests/ | pytest tests of the measurements and the trim procedure |
+| signoff/ | the locked limits, the configurations of the converter and of each drawn cell, and the pending list |
+| doc/ | design review, design notes, layout pictures |
+| tests/ | pytest tests of the measurements and the trim procedure, and the planted faults |
