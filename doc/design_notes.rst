@@ -64,13 +64,13 @@ Trim window
    The trim step at 1.62 V must be large enough for the range and small enough for the residual offset. A search that ends unresolved keeps a code up to one step s, less the band b that the noise resolves, from balance. A sweep of trim/trim.tcl against the test comparator in tests/cases, 200 offsets spread over one step, left no residual beyond 2 mV at s = 2.5 mV with the full .noise estimate of 0.24 mV, 2 at 2.6 mV and 16 at 2.9 mV. With half that noise, as in residual_offset_half_noise, it left none at 2.3 mV and 3 at 2.4 mV. On the other side, with the offset at code 0 written as half a step plus a systematic part d, the range at code -16 is 15.5 s - d. The extracted core gives d = 0.51 mV at ss_cold and 1.62 V, so the range of 30 mV needs s of at least 1.97 mV there. The window is therefore about 1.97 mV at ss_cold to 2.3 mV at ff_hot, while the step's spread from ss_cold to ff_hot is 1.19 (1.157 on the schematic), which fills it. The extracted steps at 1.62 V are 2.001 mV at ss_cold, 2.288 mV at tt and 2.381 mV at ff_hot, with ranges of 30.46, 34.76 and 36.13 mV (trim_range at vdd = 1.62, printed as step_mv and offset_0_mv). The ff_hot step lies 0.08 mV past the half-noise sweep's clean point, so residual_offset_half_noise is held by its samples, not by this arithmetic. Narrowing the spread needs an input current that follows the corner less, which the present comparator does not allow without a new drawing.
 
 Kickback left on the top plates
-   kickback once printed (schematic) 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. A hand run of its deck at ss_hot that saved the top plates and the comparator's inner nodes across the reset showed that the baseline, read at 23.9 ns, fell while the MSB trial was still settling: TOPP - TOPN was 6.12 mV there and 2.04 mV once settled, and the charge left on the plates across the reset was about 4 µV. The settled figure was a measure of DAC settling, and it was removed. kickback_history now decides twice on the floating plates of the whole core, first at code 224 or 128, well clear of the input, and then at code 160 near the threshold by bisection, and prints the threshold's shift between the two histories. On the extracted core it is 0.125 mV at tt and ss_cold, 0.281 mV at ss_hot and 0.094 mV at ff_hot (``signoff run signoff/mayarc.toml`` before the DAC drivers below), against the project's own limit of 0.5 mV. About 0.28 mV of the ss_hot figure follows the different DAC settling of the two histories.
+   kickback once printed (schematic) 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. A hand run of its deck at ss_hot that saved the top plates and the comparator's inner nodes across the reset showed that the baseline, read at 23.9 ns, fell while the MSB trial was still settling: TOPP - TOPN was 6.12 mV there and 2.04 mV once settled, and the charge left on the plates across the reset was about 4 µV. The settled figure was a measure of DAC settling, and it was removed. kickback_history now decides twice on the floating plates of the whole core, first at code 224 or 128, well clear of the input, and then at code 160 near the threshold by bisection, and prints the threshold's shift between the two histories. On the extracted core it is 0.094 mV at tt, ss_cold and ff_hot and 0.188 mV at ss_hot (history_shift in the CI run of commit 4ed564f), against the project's own limit of 0.5 mV. Before the DAC drivers below were widened, ss_hot gave 0.281 mV, most of it from the different DAC settling of the two histories.
 
 MSB trial at ss_hot (open)
    The same hand run (schematic) shows the MSB trial still 4 mV from its final level when the first decision starts at ss_hot, about half an LSB at the top plates. It is a fixed error on the MSB decision alone, so it moves only the transition at mid-scale. The eight DC inputs lie at least 0.11 LSB from a transition and do not show it, and no bench measures it yet.
 
 Kickback (open)
-   The top plates swing by 18.9 mV (ss_cold) to 54.2 mV (ff_hot) during one decision at 2 mV (kickback, extracted core), against the stretch row's 3.9 mV. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
+   The top plates swing by 18.5 mV (ss_cold) to 54.2 mV (ff_hot) during one decision at 2 mV (kickback in the CI run of commit 4ed564f, extracted core), against the stretch row's 3.9 mV. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
 
 Layout
 ------
@@ -90,7 +90,7 @@ CLK1 wider after extraction
    The extracted CLK1 generator gives pulses of 0.88 to 1.46 ns (clk1_gen_block, ss_cold worst), against 0.68 to 1.11 ns on the schematic, because its starved node carries the cell's wiring. The pulse still ends after the slowest 2 mV decision at every corner and stays inside the 1.6 ns of the cell's own row.
 
 Winning output below the latch threshold at ss_hot
-   On the extracted core the comparator's delay at 2 mV is 1.48 ns at ss_hot (comparator_delay), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try.
+   On the extracted core the comparator's delay at 2 mV is 1.480 ns at ss_hot (comparator_delay in the CI run of commit 4ed564f), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try.
 
 Crossings
 ---------

@@ -66,12 +66,12 @@ The plan was reviewed against the specification before any design work, by readi
      - kickback printed 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. On floating plates a shift that follows the previous decision is a history error of up to half an LSB on the next bit, and the comparator benches drive their inputs from 100 Ω, which hides it.
      - High
      - A hand run of kickback at ss_hot with the top plates and the comparator's inner nodes saved across the reset put the cause in the measure, not the circuit. Its baseline was read at 23.9 ns, while the MSB trial was still settling (TOPP - TOPN 6.12 mV there against 2.04 mV at the end), and the charge left across the reset was about 4 µV. The settled figure was removed, and kickback_history decides twice on floating plates, first well clear of the input with either sign and then by bisection near the threshold, and prints the threshold's shift between the two histories. Its own row history_shift holds it to 0.5 mV at every corner, because a shift that follows each decision adds about its own size in rms error and 0.5 mV rms in quadrature with the SNDR budget costs about 0.1 dB.
-     - history_shift in ``signoff run signoff/mayarc.toml`` at every corner, extracted core: @HS@.
+     - history_shift in ``signoff run signoff/mayarc.toml`` at every corner, extracted core: 0.094 mV at tt, ss_cold and ff_hot and 0.188 mV at ss_hot in the CI run of commit 4ed564f.
    * - A2
      - Extraction adds wiring to OUTP and OUTN, which shrinks the trim step and the range, and the step at 1.62 V must stay between the range at ss_cold and the residual offset at ff_hot, a window that the schematic's 2.17 to 2.51 mV already filled.
      - High
      - The routes between the drawn cells were budgeted from the placement (B1). The trim rows alternate so that OUTP and OUTN carry the same wiring, and the trim unit was lengthened from L 0.24 to 0.30 µm for the extracted load. trim_range prints step_mv and offset_0_mv, and the design notes hold the window's arithmetic (Trim window).
-     - trim_range at vdd = 1.62, extracted: step 2.001, 2.288 and 2.381 mV and range 30.46, 34.76 and 36.13 mV at ss_cold, tt and ff_hot. residual_offset and residual_offset_half_noise in the same run as A1: @RES@.
+     - trim_range at vdd = 1.62, extracted: step 2.001, 2.288 and 2.381 mV and range 30.46, 34.76 and 36.13 mV at ss_cold, tt and ff_hot. residual_offset and residual_offset_half_noise in the same run as A1: at most 1.922 mV over 20 samples (tt and ff_hot) and 1.828 mV over 5 samples (tt and ff_hot).
    * - A3
      - trim/trim.tcl shipped with 1024 decisions a code while trim_search and adc_dc ran 256.
      - Medium
@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any design work, by readi
      - The first landing's CI took 35 minutes on schematics, 157 CPU-minutes of it in trim_search, against the 30 minutes that the specification aims at, and extracted netlists are slower.
      - Medium
      - The trim counts run on a 100 ps step limit and the residual on 20 ps, and the converter's runs use the KLU solver, which gave the same decisions as Sparse 1.3 in 10 % less time. The same samples, corners and decisions are simulated.
-     - @CI@
+     - The CI run of commit 4ed564f took 43 minutes for make check on 8 cores, 13 over the aim. Its benches took 310 CPU-minutes, 185 of them in the 80 trim searches (README, Using it). The item stays open in signoff/pending.
    * - A5
      - xschem/sampler.sch still gave the top switch's share of the MSB gate's lag from before the switch was cut to 80 µm.
      - Low
@@ -100,7 +100,7 @@ The plan was reviewed against the specification before any design work, by readi
    * - B2
      - Some slips that look serious move no row, so a planted fault must be shown to move its row before it is listed.
      - Medium
-     - Each fault was run on a patched copy first. CLK1 footers driven by CLKC raised the supply current at tt from @CUR@ to 255.0 µA, below the 280 µA limit, so it is not listed. The SR latch's set inverter drawn with a PMOS of L 1.5 µm for 0.15 µm gave a delay at 2 mV of 2.91 ns at ss_hot and is listed, as is a parallel branch of the comparator's layout on the wrong input, which LVS refuses.
+     - Each fault was run on a patched copy first. CLK1 footers driven by CLKC raised the supply current at tt from 195.2 µA (extracted) to 255.0 µA, below the 280 µA limit, so it is not listed. The SR latch's set inverter drawn with a PMOS of L 1.5 µm for 0.15 µm gave a delay at 2 mV of 2.91 ns at ss_hot and is listed, as is a parallel branch of the comparator's layout on the wrong input, which LVS refuses.
      - The faults check of ``signoff run`` on signoff/mayarc.toml and signoff/comparator.toml.
    * - B3
      - A history shift of 1.8 mV alone would take the SNDR from about 47.5 to 46 dB, unseen by a model without it.

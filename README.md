@@ -20,23 +20,34 @@ The converter runs from 1.62 to 1.98 V over -40 to 85 °C. A 125 MHz clock gives
 
 ## Results
 
-The figures below come from `signoff run signoff/mayarc.toml` in the CI run of commit 5e97607. Every block was simulated as its schematic with estimated wire loads, since no layout is drawn yet. Rows that are not measured stand in signoff/pending.
+The figures below come from `signoff run signoff/mayarc.toml` in the CI run of commit 4ed564f. The comparator, trim array and CLK1 generator were simulated from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice), and the sampler, DAC, clock generator and SR latch from their schematics. The schematic column repeats the CI run of commit 5e97607, before the three cells were drawn, when their schematics carried estimated wire loads. Margins are taken against the limit. Rows that are not measured stand in signoff/pending.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Comparator delay at 2 mV, CLKC to DECISION, both signs, trim codes -16, -1, 0, +15 | at most 1.5 ns | 1.087 ns | ss_hot | met (schematic) |
-| Same delay, stretch | at most 1.0 ns | 1.087 ns | ss_hot | missed (schematic) |
-| Offset sigma at trim code 0, 1.62 V, 30 samples | at most 7 mV | 2.91 mV | ss_cold | met (schematic) |
-| Trim range, smaller of the offsets at +15 and -16 | at least 30 mV | 33.6 mV | ss_cold | met (schematic) |
-| Residual offset after the trim procedure, 1.62 V, 20 samples | at most 2 mV | 1.672 mV | ss_hot | met (schematic) |
-| Peak kickback on the top plates, stretch | below 3.9 mV | 52.8 mV | ff_hot | missed (schematic, rerun below) |
-| Eight DC inputs after trim, typical | within 1 LSB | 1 LSB | tt | met (schematic) |
-| Eight DC inputs after trim, every corner | within 1 LSB | 1 LSB | every corner | met (schematic) |
-| Current of VDDA, VREFP, VREFN and VCM at 12.5 MS/s | at most 280 µA | 177.2 µA | tt | met (schematic) |
-| Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 1.859 mV | ff_hot | met (schematic) |
-| SNDR near Nyquist, model agreement, SAR logic bench and reset test, flow slack and routing | | | | not built |
+| Row | Limit | Extracted, worst | Where | Margin | Schematic, worst | Status |
+|---|---|---|---|---|---|---|
+| Comparator delay at 2 mV, CLKC to DECISION, both signs, trim codes -16, -1, 0, +15 | at most 1.5 ns | 1.480 ns | ss_hot | 1.3 % | 1.087 ns (ss_hot) | met |
+| Same delay, stretch | at most 1.0 ns | 1.480 ns | ss_hot | | 1.087 ns (ss_hot) | missed |
+| Offset sigma at trim code 0, 1.62 V, 30 samples | at most 7 mV | 3.89 mV | ff_hot | 44 % | 2.91 mV (ss_cold) | met |
+| Trim range, smaller of the offsets at +15 and -16 | at least 30 mV | 30.46 mV | ss_cold | 1.5 % | 33.6 mV (ss_cold) | met |
+| Residual offset after the trim procedure, 1.62 V, 20 samples | at most 2 mV | 1.922 mV | tt, ff_hot | 3.9 % | 1.672 mV (ss_hot) | met |
+| Peak kickback on the top plates, stretch | below 3.9 mV | 54.2 mV | ff_hot | | 52.8 mV (ff_hot) | missed |
+| Eight DC inputs after trim, typical | within 1 LSB | 1 LSB | tt | 0 | 1 LSB (tt) | met |
+| Eight DC inputs after trim, every corner | within 1 LSB | 1 LSB | tt, ss_cold, ff_hot | 0 | 1 LSB | met |
+| Current of VDDA, VREFP, VREFN and VCM at 12.5 MS/s | at most 280 µA | 196.5 µA | tt | 30 % | 177.2 µA (tt) | met |
+| Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 1.828 mV | tt, ff_hot | 8.6 % | 1.859 mV (ff_hot) | met |
+| Threshold shift with the previous decision on floating top plates (own row) | at most 0.5 mV | 0.188 mV | ss_hot | 62 % | | met |
+| SNDR near Nyquist, model agreement, SAR logic bench and reset test, flow slack and routing | | | | | | not built |
 
-The kickback row was run again with `signoff sim signoff/mayarc.toml kickback` after its input was set to give exactly 2 mV at the top plates, and gave the same 52.8 mV at ff_hot. The comparator's input noise used by the trim benches is a .noise estimate (0.18 mV at ss_cold to 0.32 mV at ff_hot), not a transient noise simulation.
+Each DC input that reads one code off lies within 0.15 LSB of its transition, inside the residual offset of the trim. The comparator's input noise used by the trim benches is a .noise estimate on the extracted comparator at 1.62 V (0.16 mV at ss_cold to 0.26 mV at ff_hot), not a transient noise simulation. The delay, the range and the residual offset meet their limits by less than the 20 % that the design aims at, for the reasons in the design notes (Trim window, and Winning output below the latch threshold at ss_hot).
+
+Each drawn cell has its own configuration, whose row judges the cell alone on its extracted netlist, in the same CI run:
+
+| Cell | Area | Wiring | Own row | Limit | Worst |
+|---|---|---|---|---|---|
+| comparator | 495.0 µm² | 98.1 fF | CLKC to the losing output at 2 mV from the threshold, with its loads | at most 1.1 ns | 0.859 ns (ss_hot) |
+| trim_array | 900.5 µm² | 202.0 fF | largest distance of one code step from the mean step | at most 0.25 steps | 0.0001 steps |
+| clk1_gen | 535.1 µm² | 37.8 fF | CLK1 pulse width with the ten footers as load | 0.6 to 1.6 ns | 0.88 to 1.46 ns |
+
+![comparator](doc/layout_comparator.png) ![trim array](doc/layout_trim_array.png) ![CLK1 generator](doc/layout_clk1_gen.png)
 
 ## Ports
 
@@ -70,7 +81,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, read
 | `make sampler-rc CORNER=ss_cold` | the sampler's worst tracking time constant over the input range, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (design notes, Crossings) |
 
-A whole `make check` took 34 minutes on 8 cores in the run above, most of it in the 80 trim searches (173 CPU-minutes) and the 10 searches with half the noise (32 CPU-minutes). The four converter runs of adc_dc took 7 minutes each.
+A whole `make check` took 43 minutes on 8 cores in the CI run of commit 4ed564f, against the 30 minutes that the specification aims at, so the item stands in signoff/pending. The benches of the converter took 310 CPU-minutes in that run, summed over the wall time of their single-thread runs: trim_search 185 (80 searches), comparator_offset 52 (120 samples), trim_search_half_noise 29 (10 searches), adc_dc 17 (4 runs), comparator_delay 11.6, kickback_history 6.0, trim_range 5.9, adc_current 2.5 and kickback 0.8. The three drawn cells' configurations took about a minute each.
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
