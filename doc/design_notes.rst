@@ -153,7 +153,7 @@ Top plates pulled down by their own switch
 Codes one high on the negative half at ff_hot (open)
    At ff_hot adc_dc read 7 for -0.95 V (ideal 6) and 179 for +0.407 V (ideal 180), and inputs a quarter LSB from a transition read high on the negative half and low at the top, a gain below 1 of about 0.4 % with an offset. Hand runs of the whole converter with the extracted core, the top plates and the trial code saved, at trim code -1, located it. Just before each decision the plates held the right difference within 0.14 LSB, yet the comparator decided against 1.6 to 2.4 mV of the right sign: within 250 ps of CLKC the difference moved from +2.38 to -1.79 mV while the common mode fell by 52 mV. The comparator kicks both plates down as it fires, and each plate recovers through the drivers that hold its bottom plates. At code c the p array has c units on PMOS legs from VREFP and the rest on NMOS legs from VREFN, and the n array the reverse, so a difference between the legs turns the common-mode kick into a differential step proportional to 2c/256 - 1, during the decision. The B7 legs measured 164 Ω (PMOS) and 336 Ω (NMOS) at ff_hot, 382 and 339 Ω at ss_cold. Bisections of the threshold at codes 8, 128 and 248 at ff_hot gave -0.156, +0.388 and +0.820 LSB from the DAC level, unchanged with ideal references (-0.164 and +0.828 at the ends), while unity buffers between the plates and the comparator, which keep the kick off the plates, left +0.452 and +0.252. Sampled charge, settled DAC levels, the dummy and the references were ruled out by a static deck that samples, holds a code with the comparator idle and reads the settled plates: its error at ±0.93 V is ±0.16 LSB at tt and ±0.08 LSB at ff_hot, a gain slightly above 1 whose cause was not examined.
 
-   The NMOS pairs of B3 to B7 are now 4/3 as wide (B7 at 243 Ω at ff_hot and 254 Ω at ss_cold). Twenty inputs a quarter LSB either side of transitions at codes 4, 8, 37, 64, 100, 156, 192, 219, 248 and 252, converted by the same deck at trim code -1, read 0, 9 and 0 codes wrong at tt, ff_hot and ss_cold before the change, and 0, 2 and 2 after it. At ff_hot -939.45 and -712.89 mV still read one high, and at ss_cold +935.55 and +966.80 mV read one high, since the wider NMOS leg is now the stronger one there. NMOS pairs 1.5 times as wide left none wrong at ff_hot but three at tt, so no single driver size clears every corner while the kick stays on the plates. The kick can only be cut inside the comparator, which needs a new drawing, and the item stays in signoff/pending.
+   The NMOS pairs of B3 to B7 are now 4/3 as wide (B7 at 243 Ω at ff_hot and 254 Ω at ss_cold). Twenty inputs a quarter LSB either side of transitions at codes 4, 8, 37, 64, 100, 156, 192, 219, 248 and 252, converted at trim code -1 by copies of the converter deck that ``signoff sim signoff/mayarc.toml adc_dc`` writes, with its input source replaced by the twenty levels and run by ``ngspice -b``, read 0, 9 and 0 codes wrong at tt, ff_hot and ss_cold before the change, and 0, 2 and 2 after it. At ff_hot -939.45 and -712.89 mV still read one high, and at ss_cold +935.55 and +966.80 mV read one high, since the wider NMOS leg is now the stronger one there. NMOS pairs 1.5 times as wide left none wrong at ff_hot but three at tt, so no single driver size clears every corner while the kick stays on the plates. The kick can only be cut inside the comparator, which needs a new drawing, and the item stays in signoff/pending.
 
 Sampler tracking at ss_cold (open)
    The worst tracking lag is 255 ps at 0.86 V input at ss_cold and 151 ps at ss_hot (``make sampler-rc``, schematic), of which the shared top-plate switch is 150 and 89 ps. Before the top switch was cut, the same run gave 135 and 80 ps. The plan asks for 100 ps. The bottom-plate gates alone leave about 105 ps at ss_cold, because the low-threshold PMOS's own channel capacitance adds to its R·C near threshold, and even a 600 µm PMOS leaves about 70 ps on a fixed load. The plan's fallback, a bootstrapped NMOS, needs its own review and is not built. The lag spreads by about 70 ps over the input range.
