@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any design work, by readi
      - The first landing's CI took 35 minutes on schematics, 157 CPU-minutes of it in trim_search, against the 30 minutes that the specification aims at, and extracted netlists are slower.
      - Medium
      - The trim counts run on a 100 ps step limit and the residual on 20 ps, and the converter's runs use the KLU solver, which gave the same decisions as Sparse 1.3 in 10 % less time. The same samples, corners and decisions are simulated.
-     - The CI run of commit 4ed564f took 43 minutes for make check on 8 cores, 13 over the aim. Its benches took 310 CPU-minutes, 185 of them in the 80 trim searches (README, Using it). The item stays open in signoff/pending.
+     - The CI run of commit c3f7769 took 39 minutes for make check on 8 cores, 9 over the aim. Its benches took 280 CPU-minutes, 170 of them in the 80 trim searches (README, Using it). The item stays open in signoff/pending.
    * - A5
      - xschem/sampler.sch still gave the top switch's share of the MSB gate's lag from before the switch was cut to 80 µm.
      - Low

@@ -20,7 +20,7 @@ The converter runs from 1.62 to 1.98 V over -40 to 85 °C. A 125 MHz clock gives
 
 ## Results
 
-The figures below come from `signoff run signoff/mayarc.toml` in the CI run of commit 4ed564f. The comparator, trim array and CLK1 generator were simulated from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice), and the sampler, DAC, clock generator and SR latch from their schematics. The schematic column repeats the CI run of commit 5e97607, before the three cells were drawn, when their schematics carried estimated wire loads. Margins are taken against the limit. Rows that are not measured stand in signoff/pending.
+The figures below come from `signoff run signoff/mayarc.toml` in the CI runs of commits 4ed564f and c3f7769, which gave the same figures. The comparator, trim array and CLK1 generator were simulated from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice), and the sampler, DAC, clock generator and SR latch from their schematics. The schematic column repeats the CI run of commit 5e97607, before the three cells were drawn, when their schematics carried estimated wire loads. Margins are taken against the limit. Rows that are not measured stand in signoff/pending.
 
 | Row | Limit | Extracted, worst | Where | Margin | Schematic, worst | Status |
 |---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, read
 | `make sampler-rc CORNER=ss_cold` | the sampler's worst tracking time constant over the input range, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (design notes, Crossings) |
 
-A whole `make check` took 43 minutes on 8 cores in the CI run of commit 4ed564f, against the 30 minutes that the specification aims at, so the item stands in signoff/pending. The benches of the converter took 310 CPU-minutes in that run, summed over the wall time of their single-thread runs: trim_search 185 (80 searches), comparator_offset 52 (120 samples), trim_search_half_noise 29 (10 searches), adc_dc 17 (4 runs), comparator_delay 11.6, kickback_history 6.0, trim_range 5.9, adc_current 2.5 and kickback 0.8. The three drawn cells' configurations took about a minute each.
+A whole `make check` took 39 minutes on 8 cores in the CI run of commit c3f7769 (43 minutes for 4ed564f), against the 30 minutes that the specification aims at, so the item stands in signoff/pending. The benches of the converter took 280 CPU-minutes in that run, summed over the wall time of their single-thread runs: trim_search 170 (80 searches), comparator_offset 36 (120 samples), trim_search_half_noise 31 (10 searches), adc_dc 19 (4 runs), comparator_delay 9.1, kickback_history 6.9, trim_range 4.0, adc_current 2.8 and kickback 0.8. The three drawn cells' configurations took about a minute each.
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
