@@ -27,6 +27,9 @@ Measures evaluated twice
 Coincident steps in a transient
    A trrandom noise step and a clock or input edge at the same instant stalled the time step ("timestep too small", blamed on an unrelated source). The noise steps 1 ns into each reset and the input 2 ns into it, away from the clock edges and from each other.
 
+Noise analysis under KLU
+   ngspice refuses .noise when KLU is the solver ("Noise simulation is not (yet) supported with 'option KLU'"), and with KLU selected for the converter's configuration every trim search stopped at its noise estimate. bench/comparator_noise.sp selects Sparse 1.3 again for its own run.
+
 Comparator
 ----------
 
@@ -88,6 +91,9 @@ Trim range lost to wiring
 
 CLK1 wider after extraction
    The extracted CLK1 generator gives pulses of 0.88 to 1.46 ns (clk1_gen_block, ss_cold worst), against 0.68 to 1.11 ns on the schematic, because its starved node carries the cell's wiring. The pulse still ends after the slowest 2 mV decision at every corner and stays inside the 1.6 ns of the cell's own row.
+
+Block delay bench at trim code 0
+   The comparator's own delay bench first applied a fixed +2 mV and -2 mV at trim code 0. After extraction and the longer trim unit, code 0 leaves the threshold 2.20 mV off at tt and 1.8 V, half a step plus 0.8 mV by design, so the +2 mV decision went the wrong way at tt, ss_hot and ff_hot and the bench stopped with no value. The bench now finds the threshold after each history by bisection, as comparator_delay does, and decides 2 mV either side of it (0.491 to 0.859 ns, ``signoff run signoff/comparator.toml``, extracted).
 
 Winning output below the latch threshold at ss_hot
    On the extracted core the comparator's delay at 2 mV is 1.480 ns at ss_hot (comparator_delay in the CI run of commit 4ed564f), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try.
