@@ -8,9 +8,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layout plots cosim test check signoff sim generated sampler-rc crossings clean
+.PHONY: all netlists layout plots cosim model test check signoff sim generated sampler-rc crossings sndr-transistor clean
 
-all: netlists layout cosim
+all: netlists layout cosim model
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -36,6 +36,7 @@ build/layout/%.gds: layout/%.tcl
 # PLOTS
 PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 plots: $(DRAWN:%=doc/layout_%.png)
+	$(PYTHON) scripts/plots.py build/signoff doc
 
 doc/layout_%.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $< $@
@@ -61,8 +62,15 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed whole once all have ended.
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=(); for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in $${pids[@]}; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 check: all generated test signoff
 
@@ -73,6 +81,11 @@ sim: all
 CORNER ?= ss_cold
 sampler-rc: netlists
 	signoff sim signoff/mayarc.toml sampler_rc --corner $(CORNER)
+
+# 64 conversions of a sine near Nyquist on the transistor converter with the extracted core,
+# beside the model on the same input and seed
+sndr-transistor: all
+	signoff sim signoff/mayarc.toml sndr_transistor --corner tt --out build/sndr_transistor
 
 # Shortest bench of each block at the crossings of the specification's ranges, once,
 # with failures kept in the summary
@@ -89,3 +102,14 @@ build/crossings/%.log: all
 
 clean:
 	rm -rf build spec
+
+# MODEL
+MODEL_SOURCES := model/mayarc_params.sv model/sampler_model.sv model/cdac_model.sv \
+	model/comparator_model.sv model/mayarc_model.sv rtl/sar_logic.sv
+model: build/model/model_tb
+
+build/model/model_tb: $(MODEL_SOURCES) bench/model_tb.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -O2 -Wno-fatal --timescale 1ps/1ps --top-module model_tb \
+		-Mdir $(@D)/obj -o ../model_tb $(MODEL_SOURCES) bench/model_tb.sv > $(@D)/verilator.log 2>&1 \
+		|| { cat $(@D)/verilator.log >&2; exit 1; }

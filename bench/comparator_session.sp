@@ -42,4 +42,4 @@ xdecision_buffer DECISION 0 0 VDDD VDDD DECISION_BUFFERED sky130_fd_sc_hd__buf_2
 xcomparator_wires OUTP OUTN CLK1 0 comparator_wires
 
 * PROBE
-.save v(DECISION) v(CLKC) v(OUTP) v(OUTN)
+.save v(DECISION) v(CLKC) v(OUTP) v(OUTN) v(CLK)

@@ -72,3 +72,45 @@ def test_read_table(tmp_path):
         measure(f"measure::read_table {short} 2")
     with pytest.raises(TclError, match="no waveform file"):
         measure(f"measure::read_table {tmp_path / 'missing.txt'} 2")
+
+
+# CROSSINGS AND DECISION DELAYS
+# Two 10 ns cycles: a clock rising at 2 and 12 ns, a decision rising 0.5 ns after the first
+# edge and falling 1.5 ns after the second.
+EDGES = """
+set rows {{0 0 0} {1.9e-9 0 0} {2.1e-9 1 0} {2.4e-9 1 0} {2.6e-9 1 1} {11.9e-9 0 1}
+          {12.1e-9 1 1} {13.4e-9 1 1} {13.6e-9 1 0} {20e-9 1 0}}
+"""
+
+
+def test_crossings_time_and_direction():
+    out = measure(EDGES + "puts [measure::crossings $rows 0.5 2]")
+    (t1, d1), (t2, d2) = [pair.split() for pair in out.strip("{}").split("} {")]
+    assert float(t1) == pytest.approx(2.5e-9) and d1 == "1"
+    assert float(t2) == pytest.approx(13.5e-9) and d2 == "0"
+
+
+def test_decision_delays_both_edges():
+    out = measure(EDGES + "puts [measure::decision_delays $rows 0 10e-9 2 0.5 1 2]")
+    first, second = (float(word) for word in out.split())
+    assert first == pytest.approx(0.5e-9)
+    assert second == pytest.approx(1.5e-9)
+
+
+def test_decision_delay_swapped_columns_differs():
+    # With trigger and target swapped, the clock edge at 12 ns is not a change after a
+    # rising decision in cycle 1, so that cycle reads differently.
+    out = measure(EDGES + "puts [measure::decision_delays $rows 0 10e-9 2 0.5 1 2]")
+    swapped = measure(EDGES + "puts [list [catch {measure::decision_delays $rows 0 10e-9 2 0.5 2 1}]]")
+    assert out != swapped
+
+
+def test_decision_without_change_is_empty():
+    rows = "set rows {{0 0 0} {1.9e-9 0 0} {2.1e-9 1 0} {10e-9 1 0}}\n"
+    assert measure(rows + "puts [llength [lindex [measure::decision_delays $rows 0 10e-9 1 0.5 1 2] 0]]") == "0"
+
+
+def test_decision_without_trigger_fails():
+    rows = "set rows {{0 0 0} {10e-9 0 1}}\n"
+    with pytest.raises(TclError):
+        measure(rows + "measure::decision_delays $rows 0 10e-9 1 0.5 1 2")

@@ -163,3 +163,46 @@ proc ::comparator::integration_time {handle} {
 proc ::comparator::noise_sigma {density time} {
     return [expr {$density * sqrt(1.0 / (2.0 * $time))}]
 }
+
+# Decision delay against input. The caller orders the inputs so that each decision differs
+# from the one before, and DECISION changes in every cycle after the first. Returns
+# {input delay} pairs for those cycles, the delay from CLKC rising to DECISION crossing half
+# supply, and the delay from CLK falling to CLKC rising.
+proc ::comparator::delays {handle inputs} {
+    variable period
+    set vdd [dict get $handle vdd]
+    set session [dict get $handle session]
+    decisions $handle $inputs
+    set table [file join [dict get $handle folder] delays.txt]
+    file delete $table
+    session::command $session "wrdata $table v(clk) v(clkc) v(decision)"
+    set rows [measure::read_table $table 6]
+    set rows [lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 5]}]
+
+    set delays [measure::decision_delays $rows 0 $period [llength $inputs] [expr {$vdd / 2}] 2 3]
+    set result {}
+    foreach level [lrange $inputs 1 end] delay [lrange $delays 1 end] {
+        if {$delay eq ""} {
+            error "DECISION did not change for an input of [expr {$level * 1e3}] mV"
+        }
+        lappend result [list $level $delay]
+    }
+
+    # CLK falls at first_fall in every cycle
+    set clock_falls [lmap crossing [measure::crossings $rows [expr {$vdd / 2}] 1] {
+        if {[lindex $crossing 1]} continue
+        lindex $crossing 0
+    }]
+    set clkc_rises [lmap crossing [measure::crossings $rows [expr {$vdd / 2}] 2] {
+        if {![lindex $crossing 1]} continue
+        lindex $crossing 0
+    }]
+    if {![llength $clock_falls] || ![llength $clkc_rises]} {
+        error "no CLK fall or CLKC rise in the delay run"
+    }
+    set clock_delay [expr {[lindex $clkc_rises 0] - [lindex $clock_falls 0]}]
+    if {$clock_delay <= 0 || $clock_delay > 1e-9} {
+        error "CLK to CLKC delay of $clock_delay s is not plausible"
+    }
+    return [dict create delays $result clock_delay $clock_delay]
+}

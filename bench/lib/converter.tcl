@@ -39,20 +39,25 @@ proc ::converter::trim_parameters {code} {
 }
 
 proc ::converter::codes {folder header netlist vdd code inputs} {
+    return [convert $folder $header $netlist $vdd $code [input_source $inputs] [llength $inputs]]
+}
+
+# Codes of count conversions of the input that the source line gives as Vvd
+proc ::converter::convert {folder header netlist vdd code source count} {
     variable bench
     variable conversion
     variable first_code
-    set stop [expr {$first_code + ([llength $inputs] - 1) * $conversion + 2e-9}]
+    set stop [expr {$first_code + ($count - 1) * $conversion + 2e-9}]
     set table [file join $folder codes.txt]
     file delete $table
     set vectors {v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(data_valid)}
     set deck [file join $folder converter.sp]
-    deck::write $deck "Mayarc converter on DC inputs" [list \
+    deck::write $deck "Mayarc converter" [list \
         ".include [list $header]" \
         ".include [list $netlist]" \
         [deck::inline $bench] \
         [trim_parameters $code] \
-        [input_source $inputs] \
+        $source \
         ".save [join $vectors]" \
         ".control" \
         "set wr_singlescale" \
@@ -63,7 +68,7 @@ proc ::converter::codes {folder header netlist vdd code inputs} {
 
     set rows [measure::read_table $table 10]
     set codes {}
-    for {set k 0} {$k < [llength $inputs]} {incr k} {
+    for {set k 0} {$k < $count} {incr k} {
         set time [expr {$first_code + $k * $conversion}]
         if {[measure::level [measure::at $rows $time 9] $vdd] != 1} {
             error "DATA_VALID is low at [expr {$time * 1e9}] ns, where conversion $k should end"

@@ -55,10 +55,16 @@ proc ::deck::write {path title parts} {
     close $handle
 }
 
-# A batch run whose log must hold no error line.
+# A batch run whose log must hold no error line. ngspice writes the log itself, because its
+# buffered output and the kit's warnings on stderr interleave and cut result lines when both
+# go through one redirection.
 proc ::deck::run {deck log} {
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    file delete $log
+    if {[catch {exec ngspice -b -o $log $deck > /dev/null} message]} {
         error "ngspice failed on [file tail $deck]: $message (see $log)"
+    }
+    if {![file readable $log]} {
+        error "ngspice wrote no log for [file tail $deck]"
     }
     set handle [open $log r]
     set lines [split [read $handle] \n]

@@ -113,3 +113,58 @@ proc ::measure::code {bits} {
     }
     return $value
 }
+
+# CROSSINGS
+# Times at which a column crosses a level, each with its direction (1 rising, 0 falling),
+# interpolated between samples.
+proc ::measure::crossings {rows level {column 1}} {
+    set result {}
+    set previous_time [lindex $rows 0 0]
+    set previous [lindex $rows 0 $column]
+    foreach row [lrange $rows 1 end] {
+        set time [lindex $row 0]
+        set value [lindex $row $column]
+        if {($previous < $level) != ($value < $level)} {
+            set fraction [expr {($level - $previous) / double($value - $previous)}]
+            lappend result [list [expr {$previous_time + $fraction * ($time - $previous_time)}] \
+                [expr {$value >= $level}]]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $result
+}
+
+# Delay of each decision: from the first rise of the trigger column in each cycle to the
+# first change of the target column after it in the same cycle. A cycle whose target does
+# not change gives an empty delay, and a cycle with no trigger is an error.
+proc ::measure::decision_delays {rows start period count level trigger target} {
+    set triggers [crossings $rows $level $trigger]
+    set changes [crossings $rows $level $target]
+    set delays {}
+    for {set index 0} {$index < $count} {incr index} {
+        set begin [expr {$start + $index * $period}]
+        set end [expr {$begin + $period}]
+        set edge ""
+        foreach crossing $triggers {
+            lassign $crossing time rising
+            if {$rising && $time >= $begin && $time < $end} {
+                set edge $time
+                break
+            }
+        }
+        if {$edge eq ""} {
+            error "no rising trigger in cycle $index ([expr {$begin * 1e9}] to [expr {$end * 1e9}] ns)"
+        }
+        set delay ""
+        foreach crossing $changes {
+            set time [lindex $crossing 0]
+            if {$time > $edge && $time < $end} {
+                set delay [expr {$time - $edge}]
+                break
+            }
+        }
+        lappend delays $delay
+    }
+    return $delays
+}
