@@ -34,4 +34,4 @@ puts "conversions = $conversions"
 puts "failures = $failures"
 
 # RESET TEST
-puts "unknown_outputs = [logic::reset_unknowns $folder [file join $root rtl sar_logic.sv]]"
+puts "unknown_outputs = [logic::reset_test [file join $root rtl sar_logic.sv] $folder]"
