@@ -14,7 +14,9 @@ module comparator_model
 
     // DECISION
     // CLKC rises clock_delay after CLK falls. A decision that takes longer than the time left
-    // to the next rising edge leaves the SR latch, and so DECISION, where it was.
+    // to the next rising edge leaves the SR latch, and so DECISION, where it was. The
+    // threshold's shift with the previous decision on floating top plates is left out,
+    // because the history_shift row holds it below 0.5 mV.
     always @(negedge clk) begin
         if (cmp_en) begin
             beyond = vdiff + noise * normal() - (offset + step * $signed(trim));
