@@ -11,7 +11,7 @@ if {![string is double -strict $noise_scale] || $noise_scale <= 0} {
 set folder $env(SIGNOFF_DIR)
 set trimmed [trimming::run $folder $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $noise_scale]
 set handle [dict get $trimmed handle]
-set residual [comparator::offset $handle]
+set residual [comparator::residual $handle]
 comparator::close $handle
 
 puts "trim_code = [dict get $trimmed code]"

@@ -30,6 +30,15 @@ Coincident steps in a transient
 Noise analysis under KLU
    ngspice refuses .noise when KLU is the solver ("Noise simulation is not (yet) supported with 'option KLU'"), and with KLU selected for the converter's configuration every trim search stopped at its noise estimate. bench/comparator_noise.sp selects Sparse 1.3 again for its own run.
 
+Result lines cut by the kit's warnings
+   At ss_cold, ss_hot and ff_hot the kit's model warnings on stderr cut result lines of the DAC and sampler characterisation in two, which read as figures like "2." or as missing values. A batch run had its stdout and stderr sent through one redirection, where ngspice's buffered output and the unbuffered warnings interleave. ``deck::run`` now lets ngspice write its log itself (``-o``), and every batch run of the command benches goes through it.
+
+Runs on nominal devices have no seed
+   model_agreement runs on nominal devices, where SIGNOFF_SEED is empty, and the model's trim reader stopped on an empty seed. The model's noise then draws from seed 1.
+
+Stand-in cells in AC analysis
+   ngspice's own voltage-controlled switch did not keep its operating-point state in AC analysis, so the stand-in DAC of tests/test_blocks.py read about 3e-27 F a group. The stand-ins use resistors set by the gate voltage and a behavioural source for the driver.
+
 Comparator
 ----------
 
@@ -97,6 +106,15 @@ Block delay bench at trim code 0
 
 Winning output below the latch threshold at ss_hot
    On the extracted core the comparator's delay at 2 mV is 1.480 ns at ss_hot (comparator_delay in the CI run of commit 4ed564f), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try.
+
+Model and SAR logic
+-------------------
+
+Output budget missed at the slow corner
+   The first run of the stock flow left -0.53 ns of setup slack at ss_100C_1v60 on the output paths, against the 1.5 ns that the outputs may take after the rising edge. About 0.66 ns was clock-tree latency, 1.17 ns the clock-to-output delay of set flip-flops (dfstp_1), and 0.2 ns the port buffers. The platform matches cell footprints in repair, so repair could not swap the flip-flops. flow/config.mk now leaves out set flip-flops (dfstp, dfsbp and dfbb, since Yosys took dfsbp once dfstp alone was left out), so Yosys builds those registers from reset flip-flops and an inverter, 0.3 ns faster. It also leaves the ports unbuffered (0.15 ns) and builds the clock tree from buf_12 (0.1 ns faster than clkbuf_16), which gives +0.073 ns at the slow corner (sar_flow). The clock's driver outside the macro is given as a 100 ps input transition rather than a driving cell, because that driver's delay is not the macro's. An inverter tree gave +0.184 ns but is right only for an even number of levels, and was not used.
+
+Constraints on missing ports
+   A constraint on a port that the design lacks is only a warning in OpenSTA (STA-0366), and openroad still exits 0. The timing reader of bench/lib/logic.tcl fails on any warning or error line in the report.
 
 Crossings
 ---------

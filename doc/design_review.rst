@@ -16,7 +16,7 @@ The plan was reviewed against the specification before any design work, by readi
      - At ss, -40 °C and 1.62 V a sampling gate of a short nfet_01v8 and a standard pfet_01v8 barely conducts between 0.8 and 1.0 V, so mid-scale inputs and a near-Nyquist sine track badly. The VCM switch sits in the same band.
      - High
      - Both sampler devices and the VCM switch are low-threshold (nfet_01v8_lvt with pfet_01v8_lvt), bulks at the rails, sized at the worst input level for R·C of at most 100 ps.
-     - ``sampler_rc`` bench at ss_cold and ss_hot (make sampler-rc, outside CI), then dc_codes at every corner. The plain gates miss 100 ps at ss_cold (design notes), and the SNDR row is not built yet.
+     - ``sampler_rc`` bench at ss_cold and ss_hot (make sampler-rc, outside CI), then dc_codes at every corner and sndr on the model, whose characterisation measures the lag over the input range at each corner and sample. The plain gates miss 100 ps at ss_cold (design notes), yet sndr gave 49.2 dB at worst (ss_cold, sample 2) in the CI run of commit dfbc115.
    * - F2
      - Transient decisions are noiseless, so a search on signs alone can leave a whole trim step, and about 29 % of samples would exceed 2 mV.
      - High
@@ -31,7 +31,7 @@ The plan was reviewed against the specification before any design work, by readi
      - An unsampled dummy unit gives a gain of 255/256 and a 3.7 mV imbalance of the MSB trial with shorted inputs.
      - Medium
      - The dummy samples the input and is then held at VREFN on the p side and VREFP on the n side.
-     - adc_dc prints each code and its distance to the nearest transition. The model agreement row is not built yet.
+     - adc_dc prints each code and its distance to the nearest transition, and model_agreement compares the model's codes with the transistors' at every corner (1 LSB at worst, tt, in the CI run of commit dfbc115).
    * - F5
      - While CLK1 is high the five branches on the winning output still conduct and can pull it below the NAND2 threshold, or cost about 50 µA through a stronger latch PMOS.
      - High
@@ -56,7 +56,7 @@ The plan was reviewed against the specification before any design work, by readi
      - The SAR logic's clock-to-output delay is in no budget. The DAC is given 3 ns to settle before CLKC rises 4 ns after the edge, which leaves about 1 ns for the placed logic, while sky130_fd_sc_hd takes about 1.5 ns at the slow corner. The d_cosim logic has no delay, and default I/O delays would let STA accept DAC outputs as late as 6.4 ns.
      - High
      - The logic's clock-to-output delay is budgeted at 1.5 ns at most. The transistor benches delay every d_cosim output by 1.3 ns ahead of its kit buffer, so the DAC gets only what the chip gives it. The flow's SDC must constrain DAC, TRACK, CMP_EN and DECISION to these times.
-     - adc_dc and adc_current run with the delay. The SDC and the slack rows come with the flow, which is not built yet.
+     - adc_dc and adc_current run with the delay. flow/sar_logic.sdc holds every output to 1.5 ns after the edge and gives DECISION its latest arrival at 5.7 ns, and sar_flow gave a setup slack of 0.073 ns at ss_100C_1v60 and 0.989 ns at ff_n40C_1v95 with a 5 % derate, in the CI run of commit dfbc115.
    * - R2
      - A comparator much quieter than the step saturates both counts (64 ones and 0 ones), so the nearest-half rule has nothing to choose by and can keep a code that leaves more than 2 mV.
      - Medium
@@ -106,9 +106,9 @@ The plan was reviewed against the specification before any design work, by readi
      - A history shift of 1.8 mV alone would take the SNDR from about 47.5 to 46 dB, unseen by a model without it.
      - High
      - history_shift holds the shift to 0.5 mV at every corner (A1), so the model can state that it leaves it out.
-     - history_shift as in A1. The model is not built yet.
+     - history_shift as in A1, 0.188 mV at worst (ss_hot) in the CI run of commit dfbc115. model/comparator_model.sv states that it leaves the shift out.
    * - B4
      - The model, the logic flow and their runs add about 300 CPU-minutes in all, over 37 minutes of CI on 8 cores.
      - Medium
-     - Not built yet, with the model and the logic flow.
-     - The CI time is reported with A4.
+     - The model runs the production trim procedure against its own comparator, model_agreement gives the transistor converter the model's code, so neither repeats a transistor trim search, and the four configurations run side by side. The characterisation is one .noise run, one bisection at code 0 and one at code +15, one transient for delay against input, one AC run for the DAC and one for the sampler, about a minute a corner and sample.
+     - The CI run of commit dfbc115 took 55 minutes for make check on 8 cores, 25 over the aim. model_sndr took 21 run-minutes, model_agreement 17, sar_flow 1.1 and sar_logic 0.1, and the planted fault on the DAC bits reran model_agreement at every corner in about 7 minutes of wall time (README, Using it). The item stays open in signoff/pending.

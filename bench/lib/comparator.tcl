@@ -96,7 +96,8 @@ proc ::comparator::reader {handle code count} {
 # 8 mV below its level first, so that the decision read follows a 0 as in comparator_offset.
 proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12}} {
     if {[decide_after_low $handle $low] != 0 || [decide_after_low $handle $high] != 1} {
-        error "the offset lies outside [expr {$low * 1e3}] to [expr {$high * 1e3}] mV"
+        return -code error -errorcode {COMPARATOR RANGE} \
+            "the offset lies outside [expr {$low * 1e3}] to [expr {$high * 1e3}] mV"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
@@ -107,6 +108,17 @@ proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12}} {
         }
     }
     return [expr {($low + $high) / 2.0}]
+}
+
+# Offset left after trim. It lies within a few mV of zero, so the bisection starts at
+# +-8 mV with 9 steps, which ends on the same 0.031 mV grid as +-64 mV with 12 steps and
+# gives the same threshold three decisions sooner. An offset outside falls back to +-64 mV.
+proc ::comparator::residual {handle} {
+    try {
+        return [offset $handle -0.008 0.008 9]
+    } trap {COMPARATOR RANGE} {} {
+        return [offset $handle]
+    }
 }
 
 proc ::comparator::decide_after_low {handle level} {
