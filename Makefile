@@ -108,8 +108,8 @@ MODEL_SOURCES := model/mayarc_params.sv model/sampler_model.sv model/cdac_model.
 	model/comparator_model.sv model/mayarc_model.sv rtl/sar_logic.sv
 model: build/model/model_tb
 
-build/model/model_tb: $(MODEL_SOURCES) bench/model_tb.sv
+build/model/model_tb: $(MODEL_SOURCES) bench/model_tb.sv bench/model_harness.svh
 	@mkdir -p $(@D)
-	verilator --binary --timing -O2 -Wno-fatal --timescale 1ps/1ps --top-module model_tb \
+	verilator --binary --timing -O2 -Wno-fatal --timescale 1ps/1ps --top-module model_tb -Ibench \
 		-Mdir $(@D)/obj -o ../model_tb $(MODEL_SOURCES) bench/model_tb.sv > $(@D)/verilator.log 2>&1 \
 		|| { cat $(@D)/verilator.log >&2; exit 1; }

@@ -1,19 +1,9 @@
 // Drives the Mayarc model as the transistor benches drive the core, and prints its codes.
 module model_tb;
 
-    localparam int PERIOD_PS = 8000;
     localparam real PI = 3.141592653589793;
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [4:0] trim = '0;
-    real        vinp;
-    real        vinn;
-    real        vd = 0.0;
-    logic [7:0] data;
-    logic       data_valid;
-    logic       decision;
-    logic       cmp_en;
+`include "model_harness.svh"
 
     string      mode = "dc";
     string      path;
@@ -26,19 +16,8 @@ module model_tb;
     int         sample = 0;
     int         converted = 0;
 
-    mayarc_model dut (.clk, .rst_n, .vinp, .vinn, .trim, .data, .data_valid, .decision, .cmp_en);
-
-    // CLOCK AND RESET
-    always #(PERIOD_PS / 2) clk = ~clk;
-    initial #10000 rst_n = 1'b1;
-
     // INPUT
-    // Differential about VCM; a sine is evaluated on the sampler's own step.
-    always_comb begin
-        vinp = mayarc_params::vcm() + vd / 2.0;
-        vinn = mayarc_params::vcm() - vd / 2.0;
-    end
-
+    // A sine is evaluated on the sampler's own step.
     always begin
         wait (dut.track);
         while (dut.track) begin

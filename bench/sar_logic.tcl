@@ -11,7 +11,7 @@ set sources [lmap name {model/mayarc_params.sv model/sampler_model.sv model/cdac
 
 # LOGIC BENCH
 if {[catch {exec verilator --binary --timing -O2 -Wno-fatal --timescale 1ps/1ps \
-        --top-module sar_logic_tb -Mdir [file join $folder obj] -o ../sar_logic_tb \
+        --top-module sar_logic_tb -I[file join $root bench] -Mdir [file join $folder obj] -o ../sar_logic_tb \
         {*}$sources > [file join $folder verilator.log] 2>@1} message]} {
     error "verilator failed: $message (see [file join $folder verilator.log])"
 }

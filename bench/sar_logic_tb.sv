@@ -1,20 +1,10 @@
 // Self-checking bench of the SAR logic inside the converter's model.
 module sar_logic_tb;
 
-    localparam int PERIOD_PS = 8000;
     localparam real LSB = 2.0 / 256.0;
     localparam int SPREAD = 1536;           // evenly spaced inputs besides the transitions
 
-    logic       clk = 1'b0;
-    logic       rst_n = 1'b0;
-    logic [4:0] trim = '0;
-    real        vinp;
-    real        vinn;
-    real        vd;
-    logic [7:0] data;
-    logic       data_valid;
-    logic       decision;
-    logic       cmp_en;
+`include "model_harness.svh"
 
     real        inputs [$];
     int         sample = 0;
@@ -24,17 +14,6 @@ module sar_logic_tb;
     int         decisions = 0;
     int         cycles_since_valid = -1;
     int         valid_high = 0;
-
-    mayarc_model dut (.clk, .rst_n, .vinp, .vinn, .trim, .data, .data_valid, .decision, .cmp_en);
-
-    // CLOCK AND RESET
-    always #(PERIOD_PS / 2) clk = ~clk;
-    initial #10000 rst_n = 1'b1;
-
-    always_comb begin
-        vinp = mayarc_params::vcm() + vd / 2.0;
-        vinn = mayarc_params::vcm() - vd / 2.0;
-    end
 
     // INPUTS
     // Both ends of the range, a quarter LSB either side of every transition, then an even
