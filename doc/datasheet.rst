@@ -3,17 +3,17 @@ Mayarc datasheet
 
 Mayarc is an 8-bit, 12.5 MS/s differential successive-approximation ADC hard macro on SKY130 (sky130A), for the column readout of an image sensor. The input is sampled on the bottom plates of two binary cap_mim_m3_1 arrays, and a parallel-path StrongARM comparator decides one bit in each of eight clock cycles. Five extra input branches on the comparator's integration nodes speed up the decision and are shut off after it by a pulse clock, CLK1, from a current-starved inverter delay. A 5-bit capacitive trim array on the same nodes, set from pins, cancels the comparator's offset, and a Tcl procedure finds its setting on the test floor.
 
-We give every figure with the run that made it and its source: the extracted layout of the comparator, trim array and CLK1 generator with the other cells as schematics ("extracted"), the real-number model with its parameters from those simulations ("model"), or the stock OpenROAD flow ("flow"). Unless a row says otherwise, figures come from ``signoff run signoff/mayarc.toml`` in the CI run of commit @@COMMIT@@.
+We give every figure with the run that made it and its source: the extracted layout of the comparator, trim array and CLK1 generator with the other cells as schematics ("extracted"), the real-number model with its parameters from those simulations ("model"), or the stock OpenROAD flow ("flow"). Unless a row says otherwise, figures come from ``signoff run signoff/mayarc.toml`` in the CI run of commit dfbc115.
 
 Features
 --------
 
 - 8 bits at 12.5 MS/s from a 125 MHz clock, ten cycles a conversion
 - ±1 V differential full scale around VDDA/2, bottom-plate sampling
-- comparator decision at 2 mV within @@DELAY_WORST@@ ns at the worst corner (extracted)
-- offset trimmed to within 2 mV by a 5-bit code, @@RANGE_WORST@@ mV of range at the worst corner
-- SNDR of @@SNDR_WORST@@ dB near Nyquist at the worst corner and sample (model)
-- @@CURRENT@@ µA from VDDA and the references at 12.5 MS/s and typical (transistors)
+- comparator decision at 2 mV within 1.48 ns at the worst corner (extracted)
+- offset trimmed to within 2 mV by a 5-bit code, ±30.5 mV of range at the worst corner (extracted)
+- SNDR of 49.2 dB near Nyquist at the worst corner and sample (model)
+- 196.5 µA from VDDA and the references at 12.5 MS/s and typical (transistors)
 
 Block diagram
 -------------
@@ -117,7 +117,7 @@ Conversion timing
 
 A conversion takes ten cycles of CLK. The SAR logic holds TRACK high for two cycles, during which both arrays track the input on their bottom plates with their top plates at VCM. The top plates are released first and the bottom plates second, so the sample is taken as TRACK falls. In each of the eight following cycles the DAC settles while CLK is high, and the comparator decides while CLK is low. The SAR logic registers each decision at the next rising edge and sets the next trial code. The last decision is registered at the edge that starts the next conversion, where DATA changes and DATA_VALID rises for one cycle, so DATA follows the sample by eight cycles (64 ns).
 
-A decision that is not finished at the rising edge that captures it leaves the SR latch, and so the bit, at the previous decision. This happens only for inputs within a few microvolts of a threshold, where either code is within one LSB of the input.
+A decision that is not finished at the rising edge that captures it leaves the SR latch, and so the bit, at the previous decision. In the model, whose delay table is extrapolated below 0.5 mV, this happens only for inputs far below a microvolt from a threshold, where either code is within one LSB of the input.
 
 Every output of the placed SAR logic settles within 1.5 ns of the rising edge of CLK at its pin (flow, slow and fast corners with a 5 % derate), which leaves the DAC about 2.5 ns to settle in each cycle.
 
@@ -126,9 +126,118 @@ Electrical characteristics
 
 Limits are the specification's. The margin is taken against the limit. Stretch rows gate nothing.
 
-@@TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 8 8 8 8 10 12
 
-Each DC input that reads one code off lies within 0.15 LSB of its transition. The comparator's input noise that the trim benches and the model use is a .noise estimate on the extracted comparator, integrated over the comparator's integration time (@@NOISE_RANGE@@ at 1.62 V), and not a transient noise simulation.
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Margin
+     - Source
+   * - Comparator delay at 2 mV, CLKC to DECISION, worse sign, trim codes -16, -1, 0, +15 (ns)
+     - at most 1.5
+     - 0.921
+     - 1.460
+     - 1.480
+     - 0.764
+     - 1.3 %
+     - extracted
+   * - Same delay, stretch (ns)
+     - at most 1.0
+     - 0.921
+     - 1.460
+     - 1.480
+     - 0.764
+     - missed at ss
+     - extracted
+   * - Offset sigma at trim code 0, 1.62 V, 30 samples (mV)
+     - at most 7
+     - 3.46
+     - 2.88
+     - 3.35
+     - 3.89
+     - 44 %
+     - extracted
+   * - Trim range, smaller of the offsets at codes +15 and -16 (mV)
+     - at least 30
+     - 42.96
+     - 30.46
+     - 37.60
+     - 50.27
+     - 1.5 %
+     - extracted
+   * - Residual offset after the trim procedure, 1.62 V, largest of 20 samples (mV)
+     - at most 2
+     - 1.922
+     - 1.297
+     - 1.859
+     - 1.922
+     - 3.9 %
+     - extracted
+   * - Residual offset with half the noise estimate, 1.62 V, largest of 5 samples (mV, own row)
+     - at most 2
+     - 1.828
+     -
+     -
+     - 1.828
+     - 8.6 %
+     - extracted
+   * - Threshold shift with the previous decision on floating top plates (mV, own row)
+     - at most 0.5
+     - 0.094
+     - 0.094
+     - 0.188
+     - 0.094
+     - 62 %
+     - extracted
+   * - Peak kickback on the top plates, one decision at 2 mV, stretch (mV)
+     - below 3.9
+     - 33.6
+     - 18.5
+     - 19.4
+     - 54.2
+     - missed
+     - extracted
+   * - Eight DC inputs from -0.95 to +0.95 V after trim, largest code error (LSB)
+     - at most 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - extracted
+   * - Supply and reference current at 12.5 MS/s, SAR logic excluded (µA)
+     - at most 280
+     - 196.5
+     -
+     -
+     -
+     - 30 %
+     - extracted
+   * - SNDR at -0.5 dBFS, 6.21 MHz, 1024 points, lowest of 5 samples (dB)
+     - at least 46
+     - 49.32
+     - 49.20
+     - 49.25
+     - 49.34
+     - 3.2 dB
+     - model
+   * - Model against transistors, eight DC inputs, largest code difference (LSB)
+     - at most 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - model and extracted
+
+The transistor rows gave the same figures in the CI runs of commits 4ed564f, c3f7769 and dfbc115, and ``signoff run signoff/mayarc.toml --release`` on commit dfbc115 gave the same figures again. Every curve below and every per-corner figure not in the CI log comes from that release run. The SAR logic's rows are in the section SAR logic.
+
+Each DC input that reads one code off lies within 0.15 LSB of its transition. The comparator's input noise that the trim benches and the model use is a .noise estimate on the extracted comparator, integrated over the comparator's integration time (0.16 mV rms at ss_cold to 0.26 mV rms at ff_hot, at 1.62 V), and not a transient noise simulation.
 
 Curves
 ------
@@ -156,7 +265,39 @@ Curves
 Model against transistors
 -------------------------
 
-@@MODEL_VS_TRANSISTORS@@
+The model (model/mayarc_model.sv) is a real-number SystemVerilog description of the sampler, the two arrays and the comparator around the unchanged SAR logic, for the chip's own simulations. Its parameters come from block simulations at the corner and mismatch sample that it stands for, made by bench/lib/model.tcl through the sign-off header and netlist:
+
+- the comparator's threshold at trim codes 0 and +15, by bisection, which gives its offset and its trim step;
+- its input noise, a .noise estimate integrated over the integration time, drawn afresh at every decision;
+- its decision delay against the input beyond the threshold, from one transient of 21 decisions from 0.5 to 256 mV, extrapolated linearly in the logarithm of the input below 0.5 mV, and the delay from CLK to CLKC;
+- the capacitance from each group's bottom plate to its top plate and the whole top-plate capacitance of each array, by AC analysis with the sample's MIM mismatch, which also give kT/C;
+- the sampler's tracking lag, the capacitance-weighted mean over the groups at 21 input levels, by AC analysis.
+
+The model leaves out the threshold's shift with the previous decision (history_shift holds it below 0.5 mV), the comparator's kick on the top plates and its recovery through the DAC drivers (design notes, Codes one high on the negative half at ff_hot), DAC settling, reference ripple, and the comparator's input capacitance on the top plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Model
+     - Transistors
+     - Run
+   * - Trim code chosen by the production procedure
+     - -1 at every corner
+     - -1 at every corner
+     - model_agreement (model), adc_dc (transistors, its own search)
+   * - Eight DC inputs, largest code difference
+     - 1 LSB (tt, ss_cold, ff_hot), 0 (ss_hot)
+     -
+     - model_agreement, every corner; each difference is an input within 0.15 LSB of a transition (+678.6 mV, and -407.1 mV at ff_hot)
+   * - SNDR, 64 conversions of a -0.5 dBFS sine in bin 31 (6.05 MHz), tt
+     - 49.15 dB
+     - 48.82 dB
+     - ``make sndr-transistor`` (``signoff sim signoff/mayarc.toml sndr_transistor --corner tt``), sources of commit 73006df, extracted core, trim code -1 from the model's procedure
+   * - Largest spur of the same record
+     - -56.98 dBc
+     - -56.29 dBc
+     - same run
 
 Offset trim
 -----------
@@ -186,12 +327,34 @@ The procedure bisects the code range on majority votes of five decisions, then c
    * - TRIM USAGE
      - an unknown option or a bad value
 
-``trim::status`` returns ``unresolved`` when a comparator quieter than the trim step leaves both codes saturated after 256 decisions. The lower code is then kept, and its residual offset still lies within one step. The residual offset after the procedure at 1.62 V is @@RESIDUAL@@ (residual_offset, 20 samples at each corner, extracted).
+``trim::status`` returns ``unresolved`` when a comparator quieter than the trim step leaves both codes saturated after 256 decisions. The lower code is then kept, and its residual offset still lies within one step. The residual offset after the procedure at 1.62 V is at most 1.922 mV (residual_offset, 20 samples at each corner, extracted), and at most 1.828 mV with half the estimated noise added during the search.
 
 SAR logic
 ---------
 
-The SAR logic (rtl/sar_logic.sv) runs through the kit's stock OpenROAD flow on sky130hd with bench/sar_flow.tcl and the settings in flow/config.mk. @@FLOW@@
+The SAR logic (rtl/sar_logic.sv) runs through the kit's stock OpenROAD flow on sky130hd with bench/sar_flow.tcl and the settings in flow/config.mk. Both the flow and the timing see the constraints of flow/sar_logic.sdc: a clock of 8 ns, a 5 % derate (0.95 early, 1.05 late), every output settled within 1.5 ns of the rising edge at the clk pin into the load of a kit buffer and 5 fF of wire, and DECISION arriving 4.5 to 5.7 ns after the rising edge, from CLK falling at 4 ns, about 0.2 ns to CLKC and the extracted comparator's slowest decision at 2 mV (1.48 ns at ss_hot). The flow repairs at the slow and the fast corner together, and the routed block is then timed one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_100C_1v60
+     - ff_n40C_1v95
+     - Limit
+   * - Setup slack (ns)
+     - 0.073
+     - 0.989
+     - at least 0
+   * - Hold slack (ns)
+     - 0.871
+     - 0.303
+     - at least 0
+   * - Detailed-route violations
+     - 0
+     -
+     - 0
+
+The block is 80 by 80 µm with 1,599 µm² of cells (210 instances with tap cells, 34 % of the core). The setup slack at the slow corner is thin. It was reached by leaving set flip-flops out of synthesis, leaving the ports unbuffered and building the clock tree from buf_12 (design notes, Output budget missed at the slow corner). The logic bench converts 2,048 inputs through the model (both ends of the range, a quarter LSB either side of every transition, and an even spread), checks each code against the model comparator's eight decisions and DATA_VALID against one cycle in ten, and found no failure. The reset test in Icarus holds RST_N low with every input unknown and found no output bit unknown at any edge of four conversions after the release.
 
 Area
 ----
@@ -212,8 +375,8 @@ Area
      - 535.1
      - drawn (layout/clk1_gen.tcl)
    * - sar_logic
-     - @@LOGIC_AREA@@
-     - flow
+     - 6,400 (80 × 80 µm block, 1,599 of cells)
+     - flow (sar_flow)
    * - sampler, cdac, clock_gen, sr_latch
      -
      - not drawn
@@ -225,4 +388,12 @@ Area
 Not verified
 ------------
 
-@@NOT_VERIFIED@@
+- The residual offset is trimmed and measured at the same corner at 1.62 V. A part trimmed at one supply or temperature and used at another (for example trimmed at 1.62 V and run at 1.98 V) was not simulated, and its offset can move by a good part of the trim step.
+- Every noise figure is a .noise estimate on the extracted comparator. ngspice has no periodic noise analysis, and its devices are silent in transient.
+- The sampler, the DAC with its drivers, the clock generator and the SR latch are schematics with estimated wire loads, and the routes between the drawn cells are estimates (netlist/comparator_wires.spice). Only the comparator, the trim array and the CLK1 generator are drawn and extracted, capacitance only.
+- In the transistor benches the SAR logic runs as RTL through d_cosim with every output 1.3 ns after the edge. The placed and routed netlist was not simulated, and its LVS was not run, because the flow's ``make lvs`` fails as installed.
+- The kickback on the top plates misses its stretch row at every corner (18.5 to 54.2 mV), and its recovery through the DAC drivers leaves 2 of 20 inputs a quarter LSB from a transition one code off at ff_hot and at ss_cold (signoff/pending, converter_gain).
+- The decision delay meets its stretch row of 1.0 ns only at tt and ff_hot.
+- Decisions that miss the capturing edge are modelled from the delay table extrapolated below 0.5 mV. No transistor bench drives the comparator into that region.
+- The supply current is given by supply at tt only. Its split between the blocks on VDDA was not measured.
+- The crossings of the ranges (ss at -40 °C with passives low, ff at 85 °C and 1.62 V, and the like) ran once outside CI with each block's shortest bench (design notes, Crossings), not with the whole converter or the model.

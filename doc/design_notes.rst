@@ -180,4 +180,4 @@ Codes one high on the negative half at ff_hot (open)
    The NMOS pairs of B3 to B7 are now 4/3 as wide (B7 at 243 Ω at ff_hot and 254 Ω at ss_cold). Twenty inputs a quarter LSB either side of transitions at codes 4, 8, 37, 64, 100, 156, 192, 219, 248 and 252, converted at trim code -1 by copies of the converter deck that ``signoff sim signoff/mayarc.toml adc_dc`` writes, with its input source replaced by the twenty levels and run by ``ngspice -b``, read 0, 9 and 0 codes wrong at tt, ff_hot and ss_cold before the change, and 0, 2 and 2 after it. At ff_hot -939.45 and -712.89 mV still read one high, and at ss_cold +935.55 and +966.80 mV read one high, since the wider NMOS leg is now the stronger one there. NMOS pairs 1.5 times as wide left none wrong at ff_hot but three at tt, so no single driver size clears every corner while the kick stays on the plates. The kick can only be cut inside the comparator, which needs a new drawing, and the item stays in signoff/pending.
 
 Sampler tracking at ss_cold
-   The worst tracking lag is 255 ps at 0.86 V input at ss_cold and 151 ps at ss_hot (``make sampler-rc``, schematic), of which the shared top-plate switch is 150 and 89 ps. Before the top switch was cut, the same run gave 135 and 80 ps. The plan asks for 100 ps. The bottom-plate gates alone leave about 105 ps at ss_cold, because the low-threshold PMOS's own channel capacitance adds to its R·C near threshold, and even a 600 µm PMOS leaves about 70 ps on a fixed load. The plan's fallback, a bootstrapped NMOS, needs its own review and is not built. The lag spreads by about 70 ps over the input range. The 100 ps budget stood for the sampler's share of the SNDR. The model's characterisation measures the capacitance-weighted lag at 21 input levels at each corner and sample (139.7 to 230.6 ps at ss_cold, sample 1) and tracks a sine through it, and model_sndr gave 49.20 dB at worst, at ss_cold (CI run of commit dfbc115), against the 46 dB of the specification and 49.4 dB for an ideal converter at -0.5 dBFS. The bootstrapped gate is therefore not built. The lag is taken from small-signal phase at each level, so the model's tracking error is an estimate and not a large-signal transient of the sampler.
+   The worst tracking lag is 255 ps at 0.86 V input at ss_cold and 151 ps at ss_hot (``make sampler-rc``, schematic), of which the shared top-plate switch is 150 and 89 ps. Before the top switch was cut, the same run gave 135 and 80 ps. The plan asks for 100 ps. The bottom-plate gates alone leave about 105 ps at ss_cold, because the low-threshold PMOS's own channel capacitance adds to its R·C near threshold, and even a 600 µm PMOS leaves about 70 ps on a fixed load. The plan's fallback, a bootstrapped NMOS, needs its own review and is not built. The lag spreads by about 70 ps over the input range. The 100 ps budget stood for the sampler's share of the SNDR. The model's characterisation measures the capacitance-weighted lag at 21 input levels at each corner and sample (153.4 to 243.8 ps at ss_cold, sample 1, in ``signoff run signoff/mayarc.toml --release`` on commit dfbc115) and tracks a sine through it, and model_sndr gave 49.20 dB at worst, at ss_cold (CI run of commit dfbc115), against the 46 dB of the specification and 49.4 dB for an ideal converter at -0.5 dBFS. The bootstrapped gate is therefore not built. The lag is taken from small-signal phase at each level, so the model's tracking error is an estimate and not a large-signal transient of the sampler.

@@ -100,8 +100,8 @@ The plan was reviewed against the specification before any design work, by readi
    * - B2
      - Some slips that look serious move no row, so a planted fault must be shown to move its row before it is listed.
      - Medium
-     - Each fault was run on a patched copy first. CLK1 footers driven by CLKC raised the supply current at tt from 195.2 µA (extracted) to 255.0 µA, below the 280 µA limit, so it is not listed. The SR latch's set inverter drawn with a PMOS of L 1.5 µm for 0.15 µm gave a delay at 2 mV of 2.91 ns at ss_hot and is listed, as is a parallel branch of the comparator's layout on the wrong input, which LVS refuses.
-     - The faults check of ``signoff run`` on signoff/mayarc.toml and signoff/comparator.toml.
+     - Each fault was run on a patched copy first. CLK1 footers driven by CLKC raised the supply current at tt from 195.2 µA (extracted) to 255.0 µA, below the 280 µA limit, so it is not listed. The SR latch's set inverter drawn with a PMOS of L 1.5 µm for 0.15 µm gave a delay at 2 mV of 2.91 ns at ss_hot and is listed, as is a parallel branch of the comparator's layout on the wrong input, which LVS refuses. The model's fault swaps DACP3 and DACP4 on the p array in mayarc_core.spice, which the model does not see because it characterises the cdac cell alone. The search then adapts around the swapped weights, so the codes differ by 4 to 5 LSB rather than 8. The logic's fault registers DATA from the trial code, one decision early, which the logic bench counts in 1,024 of 2,048 conversions.
+     - The faults check of ``signoff run`` on signoff/mayarc.toml and signoff/comparator.toml. In ``signoff run signoff/mayarc.toml --release`` on commit dfbc115 the swapped DAC bits gave a model_agreement of 4 to 5 LSB at the four corners, the early DATA 1,024 failures of logic_bench, and the SR latch 2.91 ns at ss_hot.
    * - B3
      - A history shift of 1.8 mV alone would take the SNDR from about 47.5 to 46 dB, unseen by a model without it.
      - High

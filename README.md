@@ -43,7 +43,7 @@ The figures below come from `signoff run signoff/mayarc.toml` in the CI run of c
 | Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 1.828 mV | tt, ff_hot | 8.6 % | extracted | 1.859 mV (ff_hot) | met |
 | Threshold shift with the previous decision on floating top plates (own row) | at most 0.5 mV | 0.188 mV | ss_hot | 62 % | extracted | | met |
 
-Each DC input that reads one code off lies within 0.15 LSB of its transition, inside the residual offset of the trim. The comparator's input noise used by the trim benches and the model is a .noise estimate on the extracted comparator at 1.62 V (0.16 mV at ss_cold to 0.26 mV at ff_hot), not a transient noise simulation. The delay, the range and the residual offset meet their limits by less than the 20 % that the design aims at, for the reasons in the design notes (Trim window, and Winning output below the latch threshold at ss_hot). On 64 conversions of a sine near Nyquist at tt, the transistor converter with the extracted core gave 48.82 dB and the model 49.15 dB on the same input and seed (`make sndr-transistor`, sources of commit 73006df).
+Each DC input that reads one code off lies within 0.15 LSB of its transition, inside the residual offset of the trim. The comparator's input noise used by the trim benches and the model is a .noise estimate on the extracted comparator at 1.62 V (0.16 mV at ss_cold to 0.26 mV at ff_hot), not a transient noise simulation. The delay, the range and the residual offset meet their limits by less than the 20 % that the design aims at, for the reasons in the design notes (Trim window, and Winning output below the latch threshold at ss_hot). `signoff run --release` gave SIGNOFF PASS on each configuration: on signoff/mayarc.toml at commit dfbc115, with the same figures as its CI run, and on the three drawn cells' configurations at commit 73006df. On 64 conversions of a sine near Nyquist at tt, the transistor converter with the extracted core gave 48.82 dB and the model 49.15 dB on the same input and seed (`make sndr-transistor`, sources of commit 73006df).
 
 Each drawn cell has its own configuration, whose row judges the cell alone on its extracted netlist, in the same CI run:
 
