@@ -110,7 +110,7 @@ Operating conditions
      - 100
      -
 
-The corners that every row is judged at are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C), ss_hot (ss, 1.62 V, 85 °C) and ff_hot (ff, 1.98 V, 85 °C). Rows marked 1.62 V run at that supply at each of their corners.
+The corners that every row is judged at are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, -40 °C, resistors and capacitors high), ss_hot (ss, 1.62 V, 85 °C, passives high) and ff_hot (ff, 1.98 V, 85 °C, passives low). Rows marked 1.62 V run at that supply at each of their corners.
 
 Conversion timing
 -----------------

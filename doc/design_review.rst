@@ -81,7 +81,7 @@ The plan was reviewed against the specification before any design work, by readi
      - The first landing's CI took 35 minutes on schematics, 157 CPU-minutes of it in trim_search, against the 30 minutes that the specification aims at, and extracted netlists are slower.
      - Medium
      - The trim counts run on a 100 ps step limit and the residual on 20 ps, and the converter's runs use the KLU solver, which gave the same decisions as Sparse 1.3 in 10 % less time. The same samples, corners and decisions are simulated.
-     - The CI run of commit c3f7769 took 39 minutes for make check on 8 cores, 9 over the aim. Its benches took 280 CPU-minutes, 170 of them in the 80 trim searches (README, Using it). The item stays open in signoff/pending.
+     - The CI run of commit c3f7769 took 39 minutes for make check on 8 cores, 9 over the aim. Its benches took 280 CPU-minutes, 170 of them in the 80 trim searches (README, Using it). The item stays open in signoff/pending. With the model and the flow added, the CI run of commit 2f3e28c took 47 minutes, 161 run-minutes of it in the trim searches (B4).
    * - A5
      - xschem/sampler.sch still gave the top switch's share of the MSB gate's lag from before the switch was cut to 80 µm.
      - Low
@@ -111,4 +111,4 @@ The plan was reviewed against the specification before any design work, by readi
      - The model, the logic flow and their runs add about 300 CPU-minutes in all, over 37 minutes of CI on 8 cores.
      - Medium
      - The model runs the production trim procedure against its own comparator, model_agreement gives the transistor converter the model's code, so neither repeats a transistor trim search, and the four configurations run side by side. The characterisation is one .noise run, one bisection at code 0 and one at code +15, one transient for delay against input, one AC run for the DAC and one for the sampler, about a minute a corner and sample.
-     - The CI run of commit dfbc115 took 55 minutes for make check on 8 cores, 25 over the aim. model_sndr took 21 run-minutes, model_agreement 17, sar_flow 1.1 and sar_logic 0.1, and the planted fault on the DAC bits reran model_agreement at every corner in about 7 minutes of wall time (README, Using it). The item stays open in signoff/pending.
+     - The CI run of commit 2f3e28c took 47 minutes for make check on 8 cores, 17 over the aim. model_sndr took 19 run-minutes, model_agreement 14, sar_flow 1.1 and sar_logic 0.1, and the three planted faults of the converter took 7 minutes of wall time, most of it the fault on the DAC bits rerunning model_agreement at every corner (README, Using it). The item stays open in signoff/pending.

@@ -89,7 +89,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, read
 | `make sndr-transistor` | 64 conversions of a sine near Nyquist on the transistor converter at typical, beside the model on the same input and seed, outside CI (about 30 CPU-minutes) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (design notes, Crossings) |
 
-A whole `make check` took 55 minutes (3314 s) on 8 cores in the CI run of commit dfbc115, against the 30 minutes that the specification aims at, so the item stands in signoff/pending. The four configurations ran side by side, and the converter's configuration took 48 minutes for its rows and 7 for its three faults, while the three drawn cells' configurations took about a minute each beside it. Its benches took 377 minutes summed over the wall time of their single-thread runs, read from the time stamps of each run's command line and log: trim_search 202 (80 searches), comparator_offset 52 (120 samples), trim_search_half_noise 33 (10 searches), model_sndr 21 (20 characterisations and model runs), adc_dc 21 (4 runs), model_agreement 17 (4 runs), comparator_delay 13, kickback_history 7.1, trim_range 5.1, adc_current 3.4, sar_flow 1.1, kickback 0.8 and sar_logic 0.1. These are wall times, so they include the waits of runs that shared the cores with more than eight others. The same benches took 280 minutes in the CI run of commit c3f7769, before the model and the flow, when make check took 39 minutes with the configurations run one after another.
+A whole `make check` took 47 minutes (2802 s) on 8 cores in the CI run of commit 2f3e28c, against the 30 minutes that the specification aims at, so the item stands in signoff/pending. The four configurations ran side by side, and the converter's configuration took 39 minutes for its rows and 7 for its three faults, while the three drawn cells' configurations took about a minute each beside it. Its benches took 304 minutes summed over the wall time of their single-thread runs, read from the time stamps of each run's command line and log: trim_search 161 (80 searches), comparator_offset 40 (120 samples), trim_search_half_noise 28 (10 searches), model_sndr 19 (20 characterisations and model runs), adc_dc 16 (4 runs), model_agreement 14 (4 runs), comparator_delay 11, kickback_history 6.2, trim_range 4.3, adc_current 2.5, sar_flow 1.1, kickback 0.6 and sar_logic 0.1. The CI run of commit dfbc115 took 55 minutes while other simulations shared the machine, and the same benches took 280 minutes in the CI run of commit c3f7769, before the model and the flow, when make check took 39 minutes with the configurations run one after another. Starting the residual offset's bisection at ±8 mV, on the same grid, saved about 9 of the trim searches' minutes and gave the same residual at every sample.
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
