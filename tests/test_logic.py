@@ -19,7 +19,13 @@ def test_reset_test_of_the_design_is_clean(tmp_path):
 
 
 def test_reset_test_finds_a_register_outside_the_reset(tmp_path):
-    assert int(reset_test(CASES / "sar_logic_valid_unreset.sv", tmp_path)) > 0
+    # The design with data_valid left out of its reset, made from the RTL so that it follows it
+    text = (ROOT / "rtl" / "sar_logic.sv").read_text()
+    line = "            data_valid <= 1'b0;\n"
+    assert text.count(line) == 1
+    unreset = tmp_path / "sar_logic_valid_unreset.sv"
+    unreset.write_text(text.replace(line, ""))
+    assert int(reset_test(unreset, tmp_path / "run")) > 0
 
 
 @pytest.mark.parametrize("case, message", [

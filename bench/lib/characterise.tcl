@@ -21,9 +21,7 @@ proc ::characterise::comparator {folder header netlist vdd} {
         # that threshold by about 0.5 mV and the step by 0.6 %.
         set offset [comparator::offset $handle -0.048 0.048 11]
         comparator::set_code $handle 15
-        set comparator::time_step $comparator::search_step
-        set offset_high [comparator::offset $handle -0.128 0.128 11]
-        set comparator::time_step 20p
+        set offset_high [comparator::offset $handle -0.128 0.128 11 $comparator::search_step]
         comparator::set_code $handle 0
 
         # DELAY AGAINST INPUT

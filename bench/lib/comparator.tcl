@@ -94,14 +94,14 @@ proc ::comparator::reader {handle code count} {
 
 # Input at which a decision after a 0 changes from 0 to 1, by bisection. Each step decides
 # 8 mV below its level first, so that the decision read follows a 0 as in comparator_offset.
-proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12}} {
-    if {[decide_after_low $handle $low] != 0 || [decide_after_low $handle $high] != 1} {
+proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12} {time_step ""}} {
+    if {[decide_after_low $handle $low $time_step] != 0 || [decide_after_low $handle $high $time_step] != 1} {
         return -code error -errorcode {COMPARATOR RANGE} \
             "the offset lies outside [expr {$low * 1e3}] to [expr {$high * 1e3}] mV"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[decide_after_low $handle $middle]} {
+        if {[decide_after_low $handle $middle $time_step]} {
             set high $middle
         } else {
             set low $middle
@@ -121,8 +121,8 @@ proc ::comparator::residual {handle} {
     }
 }
 
-proc ::comparator::decide_after_low {handle level} {
-    return [lindex [decisions $handle [list [expr {$level - 8e-3}] $level]] 1]
+proc ::comparator::decide_after_low {handle level {time_step ""}} {
+    return [lindex [decisions $handle [list [expr {$level - 8e-3}] $level] $time_step] 1]
 }
 
 # .noise estimate of the input-referred white noise density at the start of a decision,
