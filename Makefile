@@ -3,29 +3,38 @@ SHELL := bash
 export TMPDIR ?= /tmp
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := comparator clk1_gen trim_array sr_latch sampler cdac clock_gen
+CELLS := comparator clk1_gen trim_array sr_latch comparator_group sampler cdac clock_gen
+GROUP := comparator clk1_gen trim_array sr_latch
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists layout plots cosim model test check signoff sim generated sampler-rc crossings sndr-transistor clean
+.PHONY: all netlists layout plots cosim model test check signoff sim generated sampler-rc crossings sndr-transistor trim-converter clean
 
 all: netlists layout cosim model
 
 # NETLISTS
 netlists: $(NETLISTS)
 
+# The kit's xschemrc knows only the kit's symbols, so the project's own are
+# added for the group's schematic.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $< > build/xschem/$*.log 2>&1
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(@D) -N $(@F) $< > build/xschem/$*.log 2>&1
 	@if ! test -s $@ || grep -qi "error" build/xschem/$*.log; then cat build/xschem/$*.log >&2; rm -f $@; exit 1; fi
+
+build/xschem/comparator_group.spice: $(GROUP:%=xschem/%.sch) $(GROUP:%=xschem/%.sym)
 
 # LAYOUT
 # Each drawn cell is placed and wired by its own Magic script, which writes
-# NAME.mag and NAME.gds into build/layout.
+# NAME.mag and NAME.gds into build/layout. The group's script reads the .mag
+# of its four cells from there.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := comparator trim_array clk1_gen
+DRAWN := comparator trim_array clk1_gen sr_latch comparator_group
 layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/comparator_group.gds: $(GROUP:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
@@ -86,6 +95,11 @@ sampler-rc: netlists
 # beside the model on the same input and seed
 sndr-transistor: all
 	signoff sim signoff/mayarc.toml sndr_transistor --corner tt --out build/sndr_transistor
+
+# The production trim through the transistor converter, reading DATA[7] with shorted inputs,
+# and the converter's offset at the code it chose, outside CI (about an hour of CPU)
+trim-converter: all
+	signoff sim signoff/mayarc.toml trim_converter --corner tt --out build/trim_converter
 
 # Shortest bench of each block at the crossings of the specification's ranges, once,
 # with failures kept in the summary

@@ -37,9 +37,8 @@ XPP2 YF2 CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=
 XPP3 YF3 CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XPP4 YF4 CLKC VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Route from clk1_gen to the comparator (its OUTP and OUTN routes are not part of this bench)
-.include ../netlist/comparator_wires.spice
-XWIRES VSS VSS CLK1 VSS comparator_wires
+* Route from clk1_gen to the comparator, 10 um, with the comparator's CLK1 bus
+CW_CLK1 CLK1 VSS 6f
 
 * MEASURES
 * Edges of the third pulse, CLKC rising at 17 ns, after two whole cycles from the operating point.

@@ -39,9 +39,11 @@ XMNR R OUTP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 
 CS S VSS 5f
 CR R VSS 5f
 
-* Routes between the drawn cells
-.include ../netlist/comparator_wires.spice
-XWIRES OUTP OUTN CLK1 VSS comparator_wires
+* Routes to the trim array and the SR latch, about 21 um of metal 2 on each output, and
+* 10 um from clk1_gen with the comparator's CLK1 bus
+CW_OUTP OUTP VSS 2.5f
+CW_OUTN OUTN VSS 2.5f
+CW_CLK1 CLK1 VSS 6f
 
 * DAC top plate, 3 x 249 fF = 0.75 pF a side
 XCTP1 INP VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -55,10 +57,11 @@ XCTN3 INN VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 * The threshold is found first after each history, because code 0 leaves half a trim step of
 * offset by design, which is about 2 mV at tt. Each bisection step decides 8 mV to the side of
 * its level first and reads the second decision from OUTP and OUTN before CLKC falls.
-* The first decision (-8 mV) only sets a history. INP > INN discharges DN first, so OUTN
-* falls at +2 mV (second decision, CLKC at 9 ns) and OUTP at -2 mV (third, 17 ns).
-* delay_ns is the worse of CLKC rising through vdd/2 to the losing output falling
-* through vdd/2. The other output must be back above vdd/2 before CLK1 falls.
+* The first decision (-8 mV) only sets a history. INP > INN discharges OUTN first, so OUTN
+* loses at +2 mV (second decision, CLKC at 9 ns) and OUTP at -2 mV (third, 17 ns).
+* Both outputs fall through vdd/2 together, within about 10 ps, before the latch has decided, so
+* delay_ns is the worse of CLKC rising through vdd/2 to |OUTP - OUTN| reaching vdd/2, where the
+* latch has resolved. The winning output must be back above vdd/2 before CLK1 falls.
 
 * PROBE
 .save v(VDDA) v(CLKC) v(CLK1) v(OUTP) v(OUTN)
@@ -124,26 +127,28 @@ let half = v(VDDA)[0] / 2
 * A failed meas keeps the old value, so each result is preset to -1 and checked
 let clkc2 = -1
 let clkc3 = -1
-let outnfall = -1
-let outpfall = -1
+let splitpos = -1
+let splitneg = -1
 let clk1down2 = -1
 let clk1down3 = -1
+let split = v(OUTP) - v(OUTN)
 meas tran clkc2 when v(CLKC)=$&half rise=2
 meas tran clkc3 when v(CLKC)=$&half rise=3
 meas tran clk1down2 when v(CLK1)=$&half fall=2
 meas tran clk1down3 when v(CLK1)=$&half fall=3
-meas tran outnfall when v(OUTN)=$&half fall=1 td=9n
-meas tran outpfall when v(OUTP)=$&half fall=1 td=17n
+meas tran splitpos when split=$&half rise=1 td=9n
+let negativehalf = -1 * half
+meas tran splitneg when split=$&negativehalf fall=1 td=17n
 if clkc2 <= 0 | clkc3 <= 0 | clk1down2 <= 0 | clk1down3 <= 0
   echo "error: a CLKC or CLK1 edge was not found"
   quit 1
 end
-if outnfall <= clkc2 | outnfall > clk1down2
-  echo "error: OUTN did not fall during the +2 mV decision"
+if splitpos <= clkc2 | splitpos > clk1down2
+  echo "error: OUTP - OUTN did not reach vdd/2 during the +2 mV decision"
   quit 1
 end
-if outpfall <= clkc3 | outpfall > clk1down3
-  echo "error: OUTP did not fall during the -2 mV decision"
+if splitneg <= clkc3 | splitneg > clk1down3
+  echo "error: OUTN - OUTP did not reach vdd/2 during the -2 mV decision"
   quit 1
 end
 
@@ -164,8 +169,8 @@ if winhold3 < winhold2
   let winhold = winhold3
 end
 
-let positive = 1e9 * (outnfall - clkc2)
-let negative = 1e9 * (outpfall - clkc3)
+let positive = 1e9 * (splitpos - clkc2)
+let negative = 1e9 * (splitneg - clkc3)
 let delay = positive
 if negative > positive
   let delay = negative

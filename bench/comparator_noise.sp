@@ -1,7 +1,7 @@
-* Comparator biased as at the start of its integration, for .noise
+* Comparator group biased as at the start of its integration, for .noise
 
-* CLKC and CLK1 are held high and both outputs are held at VDDA through 1 H, so at DC the
-* comparator sits where each decision starts, while above a few MHz the outputs float and
+* CLKC and the group's CLK1 are held high, and both outputs are held at VDDA through 1 H, so at DC
+* the comparator sits where each decision starts, while above a few MHz the outputs float and
 * integrate the input pairs' current as they do in a decision. Only this noise estimate
 * biases the comparator from sources.
 
@@ -11,7 +11,7 @@
 * FORCE
 Vvdda VDDA 0 {vdd}
 Vclkc CLKC 0 {vdd}
-Vclk1 CLK1 0 {vdd}
+Vclk1 xgroup.clk1 0 {vdd}
 Vcm cm 0 {vdd/2}
 Vtrim4 TRIM4 0 0
 Vtrim3 TRIM3 0 0
@@ -23,14 +23,8 @@ Rinp inp_source INP 100
 Rinn cm INN 100
 xload_p INP 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1
 xload_n INN 0 sky130_fd_pr__cap_mim_m3_1 W=19 L=19 MF=1
-Lhold_p VDDA OUTP 1
-Lhold_n VDDA OUTN 1
+Lhold_p VDDA xgroup.outp 1
+Lhold_n VDDA xgroup.outn 1
 
 * DUT
-xcomparator CLKC CLK1 INP INN OUTP OUTN VDDA 0 comparator
-xtrim_array TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA 0 trim_array
-xsr_latch OUTN OUTP DECISION DECISIONB VDDA 0 sr_latch
-
-* Routes between the drawn cells
-.include ../netlist/comparator_wires.spice
-xcomparator_wires OUTP OUTN CLK1 0 comparator_wires
+xgroup CLKC INP INN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DECISION VDDA 0 comparator_group

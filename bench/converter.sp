@@ -4,6 +4,12 @@
 .include ../netlist/mayarc_core.spice
 .include sar_logic_io.sp
 
+* OPTIONS
+* The logic holds TRACK low until its first clock edge, so the top plates float in the
+* operating point, which gmin and source stepping then failed to find. A shunt of 1e12 ohm
+* on every node gives them a DC path and moves a plate by well under a microvolt a conversion.
+.options rshunt=1e12
+
 * PARAMETERS
 * Clock edges at 4 + 8 m ns, reset released at 10 ns, so conversion n samples at the
 * edge of 20 + 80 n ns and its code appears at 84 + 80 n ns.

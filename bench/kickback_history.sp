@@ -4,6 +4,8 @@
 .include ../netlist/mayarc_core.spice
 
 * OPTIONS
+* Inputs and codes change by alter, because reset sets the kit's models up again, which
+* costs more than the two decisions.
 .options num_threads=1
 
 * PARAMETERS
@@ -69,22 +71,38 @@ xdecision_load DECISION 0 0 VDDD VDDD DECISION_BUFFERED sky130_fd_sc_hd__buf_2
 * decision that went the wrong way stops the run instead of measuring the wrong history.
 .control
 set num_threads=1
+let supply = @vvdda[dc]
 foreach code 224 128
-  alterparam first = $code
+  let bit7 = floor($code / 128)
+  let bit6 = floor($code / 64) - 2 * floor($code / 128)
+  let bit5 = floor($code / 32) - 2 * floor($code / 64)
+  let p7 = bit7 * supply
+  let p6 = bit6 * supply
+  let p5 = bit5 * supply
+  let n7 = supply - p7
+  let n6 = supply - p6
+  let n5 = supply - p5
+  alter @vdacp7[pwl] = [ 0 $&p7 21.3e-9 $&p7 21.35e-9 $&supply ]
+  alter @vdacp6[pwl] = [ 0 $&p6 21.3e-9 $&p6 21.35e-9 0 ]
+  alter @vdacp5[pwl] = [ 0 $&p5 21.3e-9 $&p5 21.35e-9 $&supply ]
+  alter @vdacn7[pwl] = [ 0 $&n7 21.3e-9 $&n7 21.35e-9 0 ]
+  alter @vdacn6[pwl] = [ 0 $&n6 21.3e-9 $&n6 21.35e-9 $&supply ]
+  alter @vdacn5[pwl] = [ 0 $&n5 21.3e-9 $&n5 21.35e-9 0 ]
   let low = 0.234
   let high = 0.266
   let step = 0
   while step < 10
     let middle = (low + high) / 2
-    alterparam vd = $&middle
-    reset
+    let plus = supply / 2 + middle / 2
+    let minus = supply / 2 - middle / 2
+    alter vinp dc = $&plus
+    alter vinn dc = $&minus
     tran 20p 28n
     let last = length(time) - 1
     if time[last] < 27.99e-9
       echo "error: transient did not reach the second decision"
       quit 1
     end
-    meas tran supply find v(VDDA) at=19.9n
     meas tran firstlevel find v(DECISION) at=19.9n
     meas tran secondlevel find v(DECISION) at=27.9n
     let expected = ($code eq 128)
@@ -123,5 +141,4 @@ echo threshold_after1_mv = $&after1_mv
 echo shift_mv = $&shift_mv
 quit 0
 .endc
-
 .end

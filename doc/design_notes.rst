@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Each figure names the bench that gave it, or a hand run of that bench's deck with more nodes saved. Figures come from the schematics with estimated wire loads unless they are marked extracted, in which case the comparator, trim array and CLK1 generator were simulated from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice). The other cells are schematics in every run.
+Failures met while building the converter, each with its cause and the fix that is now in the design or its benches. Each figure names the bench that gave it, or a hand run of that bench's deck with more nodes saved. Figures come from the schematics with estimated wire loads unless they are marked extracted. Since the comparator, CLK1 generator, trim array and SR latch became one drawn group, extracted means the group's extracted layout (capacitance only, routes between the four cells included); earlier notes that say extracted used the three cells of that time with estimated routes. The sampler, DAC and clock generator are schematics in every run.
 
 Tools and benches
 -----------------
@@ -39,6 +39,30 @@ Runs on nominal devices have no seed
 Stand-in cells in AC analysis
    ngspice's own voltage-controlled switch did not keep its operating-point state in AC analysis, so the stand-in DAC of tests/test_blocks.py read about 3e-27 F a group. The stand-ins use resistors set by the gate voltage and a behavioural source for the driver.
 
+Reset costs more than the decisions
+   ``reset`` sets the kit's models up again, about 1.5 s of CPU a call, while one decision of the comparator group costs about 0.25 s. The decks that bisected with ``alterparam`` and ``reset`` (comparator_offset, trim_range, comparator_delay, kickback_history) spent most of their time there. They now change sources with ``alter`` and run each bisection in one continuous transient with ``stop when``, ``alter`` of the PWL's future points and ``resume``, so each step is one decision following the last: comparator_delay went from about 150 to 24 CPU-seconds a corner and comparator_offset from 20 to 6 a sample (tt, schematic).
+
+Long alter lines
+   ngspice dropped an ``alter @vvd[pwl]`` line of 35 kB with no error, while lines of 4 kB worked. The sessions write only the points from the instant where the transient stopped.
+
+Gear on the floating top plates
+   Gear with a 200 ps step limit matched 5 ps trapezoidal steps on driven inputs, but on the floating top plates it needed about 20 Newton iterations a time point and scattered the thresholds by up to 0.04 mV, and at a 100 ps limit it made wrong decisions. In the converter it raised history_shift at ss_cold to 0.656 mV against 0.094 mV on 20 ps trapezoidal steps. Some nodes of the group have no DC path once the plates float. The comparator and converter benches run trapezoidal steps with ``rshunt=1e12``, which moves a top plate by about 0.1 µV over a conversion. The trim session, comparator_delay and trim_range use at most 25 ps: on the extracted group a 50 ps limit moved the thresholds at trim codes -1 and +1 by 0.094 and 0.219 mV against 25 ps, and 25 ps moves them by at most 0.031 mV against 12.5 ps (time_step, tt). comparator_offset keeps 50 ps, whose error is far below the offset's sigma, and the converter benches keep 20 ps.
+
+Converter operating point
+   The logic holds TRACK low until its first clock edge, so the top plates float in the converter's operating point. With the drawn group, gmin and source stepping both failed at tt and ngspice fell back to a transient operating point, which adc_dc and model_agreement rightly refused. bench/converter.sp sets ``rshunt=1e12``, and the operating point is found directly.
+
+A measure named like a node
+   A ``meas`` result named data7 replaced the vector of node data7 in the converter's session, and every later measure of v(data7) failed as out of interval. Measure results carry names of their own (msb_level).
+
+Decisions still resolving at the capturing edge
+   A bisection step that lands on the threshold can leave DECISION between levels at the read time, and the session stopped on the mid level at ss_cold. The reader now samples DECISION at half the supply, as the SAR logic's input bridge does.
+
+Times written by ``$&``
+   ngspice writes a vector into a command with six significant digits, which would shift PWL times beyond 1 µs. Every time in the comparator decks is a whole multiple of 0.1 ns below 100 µs, which six digits hold exactly.
+
+.noise with the group
+   clk1_gen holds CLK1 low at DC, so the branches of the group were off in the noise estimate's operating point. A source holds the group's CLK1 net high in bench/comparator_noise.sp.
+
 Comparator
 ----------
 
@@ -75,6 +99,21 @@ Trim procedure against a quiet comparator
 Trim window
    The trim step at 1.62 V must be large enough for the range and small enough for the residual offset. A search that ends unresolved keeps a code up to one step s, less the band b that the noise resolves, from balance. A sweep of trim/trim.tcl against the test comparator in tests/cases, 200 offsets spread over one step, left no residual beyond 2 mV at s = 2.5 mV with the full .noise estimate of 0.24 mV, 2 at 2.6 mV and 16 at 2.9 mV. With half that noise, as in residual_offset_half_noise, it left none at 2.3 mV and 3 at 2.4 mV. On the other side, with the offset at code 0 written as half a step plus a systematic part d, the range at code -16 is 15.5 s - d. The extracted core gives d = 0.51 mV at ss_cold and 1.62 V, so the range of 30 mV needs s of at least 1.97 mV there. The window is therefore about 1.97 mV at ss_cold to 2.3 mV at ff_hot, while the step's spread from ss_cold to ff_hot is 1.19 (1.157 on the schematic), which fills it. The extracted steps at 1.62 V are 2.001 mV at ss_cold, 2.288 mV at tt and 2.381 mV at ff_hot, with ranges of 30.46, 34.76 and 36.13 mV (trim_range at vdd = 1.62, printed as step_mv and offset_0_mv). The ff_hot step lies 0.08 mV past the half-noise sweep's clean point, so residual_offset_half_noise is held by its samples, not by this arithmetic. Narrowing the spread needs an input current that follows the corner less, which the present comparator does not allow without a new drawing.
 
+Comparator benched on stiff inputs
+   The comparator benches drove 0.75 pF through 100 Ω from vdd/2. In the converter the top plates float once the sampler's top switch opens: hand runs of bench/kickback.sp held them 48, 42, 34 and 54 mV below VCM just before the MSB decision at tt, ss_cold, ss_hot and ff_hot (80 µm top switch), and the kick of each decision pulls them a further 25 to 65 mV. The benches now precharge and release the plates through the converter's own sampler and clock generator (bench/comparator_front.sp), and with that front end the 2 mV decision took 1.85 ns at ss_cold (hand run, extracted cells of the time). The top switch's NMOS, whose channel charge set most of the drop, is now 20 µm instead of 80 µm, and the plates sit 13 to 17 mV below VCM at ss_cold and ss_hot (hand runs of the front end).
+
+Branches inverting a small decision
+   With a CLK1 pulse of 1.5 ns at ss_cold the comparator decided 0 for +1.5 to +3 mV and 1 for -1 to 0 mV (hand runs deciding alternating levels, schematic). While CLK1 is high the branches on the output that is falling faster leave saturation and carry less current than those on the other output, which then overtakes it, so the branches must stop once the outputs have integrated. A pulse of about 1.0 ns at ss_cold gave a monotonic decision at every corner, and a shorter one starved the integration (2.5 ns at 0.92 ns with the old footers). The bias resistor is now 165 kΩ instead of 300 kΩ, and the CLK1 driver's PMOS 6 µm instead of 3 µm, because a slow CLK1 edge into the wider footers started the branches late (0.1 ns of delay at ss_cold). CLK1 lasts 0.67 ns at ff_hot and 1.16 ns at ss_cold (clk1_gen_block, extracted), inside the cell's own row of 0.6 to 1.6 ns.
+
+Delay on the converter's top plates
+   On the floating plates and with the core's loads the 2 mV decision took 1.52 ns at ss_cold on the extracted group before the CLK1 driver was widened (comparator_delay), over the 1.5 ns limit. The winning output still dips to 0.55 V while CLK1 is high, below the SR latch's input threshold, and DECISION rises only once the winner recovers, while its falling edge follows the dip itself. Hand runs with the schematic comparator and estimated wiring tried each size in turn: footers of 0.84, 1.2, 1.4 and 1.68 µm, tails of 0.42 to 1.68 µm, latch PMOS of 8 to 20 µm and a low-threshold latch PMOS, SR latch inputs from 1/0.5 to 4/2 µm and with low-threshold NMOS, a second tail switched on as CLK1 ends, and bias resistors of 130 to 300 kΩ. Every change that sped the decision by more than 0.1 ns widened the trim step's spread (next note). The design keeps footers of 1.2 µm, SR latch inputs of 3/1.5 µm and the CLK1 changes above.
+
+Trim window on the floating plates
+   The window of the earlier note needs the trim step at 1.62 V to spread by no more than about 1.17 from ss_cold to the largest corner: the range of 30 mV needs about 2.0 mV at ss_cold, and an unresolved search leaves up to about 0.85 of a step, so the residual of 2 mV needs at most about 2.3 mV elsewhere. On the floating plates the spread is 1.35 to 1.40 (trim_range: 2.085 mV at ss_cold and 2.909 mV at ss_hot, extracted), and the faster the comparator, the wider it grows (1.27 with the old 0.84 µm footers and 1.47 with a 0.84 µm tail, hand runs). The step follows I/gm of the input devices, which rises with temperature, and every trim unit that a MOS gate can make (nfet, low-threshold nfet, pfet) gains capacitance with temperature too. Low-threshold units narrowed the spread from 1.31 to 1.28, and the extracted group's wiring on OUTP and OUTN (24.7 fF each) no longer has the 15 fF of trim wiring of the old array. The range is kept, and the residual offset stays open in signoff/pending.
+
+Cell delay timed through the common-mode fall
+   comparator_block timed CLKC to the losing output through vdd/2, which both outputs cross within 10 ps while they have not yet split. It now times CLKC to the instant when OUTP - OUTN reaches vdd/2, and that figure is 1.166 ns at ss_hot against the cell's own limit of 1.1 ns (open in signoff/pending).
+
 Kickback left on the top plates
    kickback once printed (schematic) 1.4 mV at ss_cold and 4.1 mV at ss_hot still on TOPP - TOPN at the next reset after one decision at 2 mV. A hand run of its deck at ss_hot that saved the top plates and the comparator's inner nodes across the reset showed that the baseline, read at 23.9 ns, fell while the MSB trial was still settling: TOPP - TOPN was 6.12 mV there and 2.04 mV once settled, and the charge left on the plates across the reset was about 4 µV. The settled figure was a measure of DAC settling, and it was removed. kickback_history now decides twice on the floating plates of the whole core, first at code 224 or 128, well clear of the input, and then at code 160 near the threshold by bisection, and prints the threshold's shift between the two histories. On the extracted core it is 0.094 mV at tt, ss_cold and ff_hot and 0.188 mV at ss_hot (history_shift in the CI run of commit 4ed564f), against the project's own limit of 0.5 mV. Before the DAC drivers below were widened, ss_hot gave 0.281 mV, most of it from the different DAC settling of the two histories.
 
@@ -87,7 +126,7 @@ Kickback (open)
 Layout
 ------
 
-Each drawn cell is placed and wired by its own Magic script (layout/NAME.tcl), and ``signoff run signoff/NAME.toml`` runs DRC, LVS and capacitance extraction on it. Figures in this section are extracted unless marked schematic. Areas and wiring capacitance from those runs: comparator 495.0 µm² and 98.1 fF, trim array 900.5 µm² and 202.0 fF, CLK1 generator 535.1 µm² and 37.8 fF.
+Each drawn cell is placed and wired by its own Magic script (layout/NAME.tcl), and ``signoff run signoff/NAME.toml`` runs DRC, LVS and capacitance extraction on it. layout/comparator_group.tcl places the drawn comparator, trim array, CLK1 generator and SR latch and wires them with straight routes, reading each child's pins from its labels, and the group is the drawn leaf of the converter. Figures in this section are extracted unless marked schematic.
 
 Stale layout under a new one
    Magic's ``load`` of a cell name whose .mag file already exists in the folder opens that file, and the script then drew the new layout over the old one. After a change of the trim array's rows this shorted OUTP to OUTN, which LVS reported as a merged net. The make rule deletes the .mag and .gds before it runs a script.
@@ -105,7 +144,34 @@ Block delay bench at trim code 0
    The comparator's own delay bench first applied a fixed +2 mV and -2 mV at trim code 0. After extraction and the longer trim unit, code 0 leaves the threshold 2.20 mV off at tt and 1.8 V, half a step plus 0.8 mV by design, so the +2 mV decision went the wrong way at tt, ss_hot and ff_hot and the bench stopped with no value. The bench now finds the threshold after each history by bisection, as comparator_delay does, and decides 2 mV either side of it (0.491 to 0.859 ns, ``signoff run signoff/comparator.toml``, extracted).
 
 Winning output below the latch threshold at ss_hot
-   On the extracted core the comparator's delay at 2 mV is 1.480 ns at ss_hot (comparator_delay in the CI run of commit 4ed564f), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try.
+   On the extracted core the comparator's delay at 2 mV is 1.480 ns at ss_hot (comparator_delay in the CI run of commit 4ed564f), against 1.087 ns on the schematic. A hand run of its deck at code +15 with the SR latch's inner nodes saved shows both outputs through vdd/2 at 0.84 and 0.86 ns after CLKC. The winning output dips to 0.72 V before the latch PMOS pull it back, so both input inverters of the SR latch switch, and DECISION waits until the winner is back above the inverter's threshold at 1.35 ns. Three changes were tried in hand runs at ss_hot and code +15, each against 1.481 ns. Input inverters of the SR latch skewed to a 0.5 µm PMOS and a 1.0 µm NMOS gave 1.641 ns, because the loser's edge then rises more slowly. A bias resistor of 0.75 times the length in the CLK1 generator, for a pulse about 0.19 ns shorter, gave 1.472 ns. No wire load on CLK1 gave 1.462 ns. The row is met with 1.3 % margin, and the target of 1.2 ns is not reached. A stronger latch PMOS in the comparator, which needs a new drawing, is the next change to try. The group drawn with its routes and the core's 10 fF on DECISION later gave 1.555 ns at ss_cold (comparator_group_block, extracted), which the notes above take up.
+
+SR latch supplies shorted
+   The first SR latch layout tied the source of every PMOS column to VDDA, the upper series PMOS of the NOR gates included, which LVS reported as Q, QB and VDDA merged. Each column now names its rail strips and the series PMOS get none.
+
+SR latch wells
+   The kit's PMOS without a gate contact draws its n-well 0.31 µm below its diffusion, which broke diffusion-to-well spacing and left well notches. The row gap and the drawn well now follow the device's own well.
+
+Small metal3 at the group's via stacks
+   A metal2-to-metal4 stack left about 0.14 µm² of metal3, under the minimum area, and a metal3 run over the CLK1 generator stopped 15 nm short of its via pad after the comparator grew. Each stack has a 0.5 µm square pad, and the run is drawn at the pad's height.
+
+Group netlist empty
+   xschem exited with status 10 and no netlist for the group, because the kit's xschemrc knows only the kit's symbols. The Makefile's xschem rule adds xschem/ to the symbol path.
+
+Trim array extracted as 216 transistors
+   Each driver was drawn as 2^b minimum devices and each dummy unit as a transistor with every terminal on VSS, so the extracted array held 216 transistors, and ngspice spent about two thirds of a comparator simulation in it. Each driver is now one device of the whole width, the dummies are poly lines over field oxide, and the array extracts to 82 transistors. OUTP and OUTN leave the array 4.8 µm apart at its centre instead of 23.8 µm apart at its corners, and carry 4.05 and 4.06 fF of wiring instead of about 15 fF.
+
+Trim units' local interconnect
+   Source and drain ties exactly as wide as their contacts broke the enclosure of licon on two adjacent edges (li.5), 620 times in Magic. The ties are 0.33 µm wide and reach 0.08 µm past the outer contacts.
+
+Trim array channel
+   Control levels at 0.6 µm pitch broke metal3 spacing between via2 pads, and one track ran 0.415 µm from its own driver's output, which KLayout's spacing check does not treat as one net. The pitch is 0.7 µm and such a pair is joined on metal2.
+
+Main pair as a quad
+   The main input pair is now two halves a side, crossed in a common-centroid quad at the centre of the input array, with the branches half a pitch further out so that the whole array stays common-centroid. The comparator grew from 495.0 to 528.3 µm². A feeder that stuck 0.085 µm out from the strip it landed on left a metal1 fin under the minimum width, so feeders stay inside their strip. Output buses moved up beside the INN bus raised OUTP - OUTN by 0.37 fF and the systematic offset by 0.3 to 0.4 mV, so they stay at their old height. The layout's own offset, half the difference between the layout and its mirror image with INP/INN and OUTP/OUTN swapped, fell from +0.56 to +0.08 mV at tt, from +0.34 to -0.14 mV at ss_cold and from +0.73 to +0.17 mV at ff_hot.
+
+Wider footers against the tap line
+   Footers of 1.2 µm came within 0.265 µm of the p-tap line above them (diff/tap.3). The tap line moved up 0.15 µm.
 
 Model and SAR logic
 -------------------

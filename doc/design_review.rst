@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any design work, by reading and arithmetic, with each finding backed by a failing case. A second reading of the plan added R1 and R2. The review of the first build, by reading its netlists and decks and by runs of its benches, added A1 to A6, and a second reading of the revised plan added B1 to B4. Every fix below is part of the design, and no requirement was eased for any of them.
+The plan was reviewed against the specification before any design work, by reading and arithmetic, with each finding backed by a failing case. A second reading of the plan added R1 and R2. The review of the first build, by reading its netlists and decks and by runs of its benches, added A1 to A6, a second reading of the revised plan added B1 to B4, and the review of the drawn core and the model added C1 to C5, C11, C12 and C13 (C6 to C10 concern the logic, the flow, the model and the datasheet, and are not yet covered). Every fix below is part of the design, and no requirement was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,7 @@ The plan was reviewed against the specification before any design work, by readi
      - OUTP, OUTN and CLK1 ran between the drawn cells as bare nets, so once the cells lost their wire loads no extracted netlist held these routes, and 1 to 2 fF on OUTP moves the trim step by 1.5 to 3 %.
      - High
      - netlist/comparator_wires.spice holds the routes' capacitance, estimated from the drawn placement (2.5 fF on each of OUTP and OUTN, 6 fF on CLK1), and is instanced in mayarc_core.spice and in every bench that holds the comparator.
-     - Every row of ``signoff run signoff/mayarc.toml`` and the block rows of signoff/comparator.toml and clk1_gen.toml.
+     - Every row of ``signoff run signoff/mayarc.toml`` and the block rows of signoff/comparator.toml and clk1_gen.toml. The estimate has since been replaced by the drawn group's routes (C3).
    * - B2
      - Some slips that look serious move no row, so a planted fault must be shown to move its row before it is listed.
      - Medium
@@ -112,3 +112,43 @@ The plan was reviewed against the specification before any design work, by readi
      - Medium
      - The model runs the production trim procedure against its own comparator, model_agreement gives the transistor converter the model's code, so neither repeats a transistor trim search, and the four configurations run side by side. The characterisation is one .noise run, one bisection at code 0 and one at code +15, one transient for delay against input, one AC run for the DAC and one for the sampler, about a minute a corner and sample.
      - The CI run of commit 2f3e28c took 47 minutes for make check on 8 cores, 17 over the aim. model_sndr took 19 run-minutes, model_agreement 14, sar_flow 1.1 and sar_logic 0.1, and the three planted faults of the converter took 7 minutes of wall time, most of it the fault on the DAC bits rerunning model_agreement at every corner (README, Using it). The item stays open in signoff/pending.
+   * - C1
+     - The comparator benches lacked the core's 10 fF on DECISION and 8 fF on CLKC. With them the locked comparator_delay deck gave 1.496 to 1.537 ns at ss_hot, because both outputs fell to about 0.73 V, the branches held them there while CLK1 was high, and DECISION rose only as CLK1 ended.
+     - High
+     - Every comparator bench carries the core's loads (bench/comparator_front.sp). CLK1 now ends once the outputs have integrated (bias resistor 165 kΩ, driver PMOS 6 µm), the footers are 1.2 µm and the SR latch's inputs 3/1.5 µm (design notes, Branches inverting a small decision, Delay on the converter's top plates). A longer CLK1 was found to invert small decisions at ss_cold.
+     - delay_2mv at four trim codes and every corner on the extracted group in ``signoff run signoff/mayarc.toml``; group_delay in signoff/comparator_group.toml.
+   * - C2
+     - The comparator rows were benched on 0.75 pF driven through 100 Ω at vdd/2, while the converter's top plates float 35 to 55 mV lower and fall further during the decision.
+     - High
+     - The delay, offset, trim-range and trim benches precharge and release the plates through the converter's own sampler and clock generator and apply the trial level on the bottom plates. The top switch's NMOS is 20 µm instead of 80 µm, which halves the common-mode drop.
+     - comparator_delay, comparator_offset, trim_range and trim_search at every corner; the front end's common mode against the converter's at tt, ss_cold and ff_hot in hand runs (13, 14 and 8 mV apart with the 80 µm switch).
+   * - C3
+     - The trim range's margin at ss_cold (0.46 mV) was smaller than what 3.5 µm of undrawn route imbalance moves it.
+     - High
+     - The comparator, trim array, CLK1 generator and SR latch are one drawn group, placed and wired by layout/comparator_group.tcl and extracted with their routes. OUTP and OUTN are mirror images and carry 24.72 fF each, 0.003 fF apart. netlist/comparator_wires.spice is gone.
+     - trim_range at every corner on the extracted group; signoff/comparator_group.toml with its LVS fault (a via left out on CLK1).
+   * - C4
+     - The trim search counted on a 100 ps step while the residual was measured on 20 ps, and the two disagreed by up to 0.34 mV.
+     - Medium
+     - The counts and the residual run on one session and one step limit of 25 ps; 50 ps still moved the thresholds at codes -1 and +1 by up to 0.219 mV on the extracted group.
+     - time_step at tt (own row, at most 0.05 mV against a run on 12.5 ps).
+   * - C5
+     - No bench covered the first decision after the converter's idle reset, which is the one that the production trim reads through DATA[7].
+     - Medium
+     - first_decision prints the first decision's threshold against the steady one at codes -16, 0 and +15 at every corner (own row, at most 0.3 mV). ``make trim-converter`` runs the production procedure through the transistor converter at tt, reading DATA[7] with shorted inputs, and prints the converter's offset at the chosen code.
+     - first_decision_shift in ``signoff run signoff/mayarc.toml``; ``make trim-converter`` outside CI.
+   * - C11
+     - The benches took about 304 single-thread minutes, about 2.5 hours of CI on a 2-core machine.
+     - Medium
+     - The decks change sources by alter and run each bisection as one continuous transient, the trim session runs one transient from one operating point, and the trim array extracts to 82 transistors instead of 216. The floating front end and the 25 ps step that C4 needs cost more than these saved, so the item stays open.
+     - The CPU time of the last ``.ci/run``, in the README and signoff/pending (ci_time).
+   * - C12
+     - comparator_block timed the losing output through vdd/2, which both outputs cross within 10 ps before the latch decides.
+     - Medium
+     - The cell's row times CLKC to the instant when OUTP - OUTN reaches vdd/2.
+     - comparator_block_delay in signoff/comparator.toml; it misses the cell's own 1.1 ns at ss_hot and is open in signoff/pending.
+   * - C13
+     - The main input pair sat side by side, common-centroid only with the branches, so a gradient moved it whenever the main and branch weights differ.
+     - Medium
+     - Each side's main device is two halves of 2/0.35, crossed in a quad at the centre of the array, with the branches half a pitch further out.
+     - LVS of signoff/comparator.toml with four separate halves; the layout's own offset, from the layout and its mirror image, fell from +0.56 to +0.08 mV at tt (hand runs).

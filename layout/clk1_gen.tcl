@@ -76,12 +76,15 @@ set track_cb 14.35
 set track_clkc 15.0
 
 # BIAS RESISTOR
-# 300 um of res_high_po_0p35 in 12 segments of 25 um, joined in metal1 so
-# that the ends are both on the west side.
-set rx 15.23
+# res_high_po_0p35 in 12 segments, joined in metal1 so that the ends are both
+# on the west side. The west ends stay in place when the length changes.
+set bias_length 165.0
+set segment_length [expr {round($bias_length / 12.0 * 200.0) / 200.0}]
+set segment_half [expr {$segment_length / 2.0}]
+set rx [expr {2.73 + $segment_half}]
 set ry 5.39
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RB l 25 nx 12 guard 1
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RB l $segment_length nx 12 guard 1
 select cell RB
 set def [instance list celldef RB]
 delete
@@ -93,10 +96,10 @@ proc segment_y {k} {
     global ry
     return [expr {$ry + ($k - 5.5) * 0.83}]
 }
-set west1 [expr {$rx - 14.3}]
-set west2 [expr {$rx - 12.7}]
-set east1 [expr {$rx + 12.7}]
-set east2 [expr {$rx + 14.3}]
+set west1 [expr {$rx - $segment_half - 1.8}]
+set west2 [expr {$rx - $segment_half - 0.2}]
+set east1 [expr {$rx + $segment_half + 0.2}]
+set east2 [expr {$rx + $segment_half + 1.8}]
 for {set k 0} {$k < 11} {incr k} {
     set ya [expr {[segment_y $k] - 0.125}]
     set yb [expr {[segment_y [expr {$k + 1}]] + 0.125}]
@@ -108,7 +111,7 @@ for {set k 0} {$k < 11} {incr k} {
 }
 
 # Left diffusion edges of the device columns
-set ring_west [+ $cell_east -23.2]
+set ring_west [+ $cell_east -26.2]
 set ring_east $cell_east
 set c1 [+ $ring_west 0.85]   ;# MB
 set c2 [+ $ring_west 2.95]   ;# MNS
@@ -137,7 +140,7 @@ device MP2  pfet 0.84 0.15 west [+ $c5 0.42] $yp
 device MP3  pfet 0.84 0.15 west [+ $c6 0.42] $yp
 device MP4  pfet 0.84 0.15 west [+ $c7 0.42] $yp
 device MP5  pfet 0.84 0.15 east [+ $c8 0.58] $yp
-device MP6  pfet 3    0.15 west [+ $c9 1.5]  $yp
+device MP6  pfet 6    0.15 west [+ $c9 3]    $yp
 
 # GUARD RINGS
 ring psd psc $ring_west 11.2 $ring_east 14.17
@@ -160,7 +163,7 @@ foreach {x1 x2 top} [list $c1 [+ $c1 1] 11.94  $c2 [+ $c2 4] 11.94  $c4 [+ $c4 2
     rect metal1 $x1 11.3 $x2 [+ $top 0.1]
 }
 foreach {x1 x2} [list $c3 [+ $c3 0.42]  $c5 [+ $c5 0.84]  $c6 [+ $c6 0.84] \
-                     $c7 [+ $c7 0.84]  [+ $c8 0.16] [+ $c8 1]  $c9 [+ $c9 3]] {
+                     $c7 [+ $c7 0.84]  [+ $c8 0.16] [+ $c8 1]  $c9 [+ $c9 6]] {
     rect metal1 $x1 16.3 $x2 16.9
 }
 

@@ -185,9 +185,11 @@ proc gate_y {geometry y} {
 }
 
 set input  [device_cell nfet_01v8_lvt {w 4 l 0.35 topc 1 botc 0}]
+set upper  [device_cell nfet_01v8_lvt {w 2 l 0.35 topc 1 botc 0}]
+set lower  [device_cell nfet_01v8_lvt {w 2 l 0.35 topc 0 botc 1}]
 set latchn [device_cell nfet_01v8_lvt {w 4 l 0.15 topc 1 botc 0}]
 set tail   [device_cell nfet_01v8 {w 0.42 l 0.15 topc 1 botc 0}]
-set footer [device_cell nfet_01v8 {w 0.84 l 0.42 topc 0 botc 1}]
+set footer [device_cell nfet_01v8 {w 1.2 l 0.42 topc 0 botc 1}]
 set charge [device_cell pfet_01v8 {w 0.42 l 0.15 topc 0 botc 1}]
 set latchp [device_cell pfet_01v8 {w 3 l 0.15 topc 0 botc 1}]
 set reset  [device_cell pfet_01v8 {w 2 l 0.15 topc 1 botc 0}]
@@ -199,22 +201,26 @@ set resetd [device_cell pfet_01v8 {w 0.5 l 0.15 topc 1 botc 0}]
 # the input array with the tail and the latch NMOS, then the latch PMOS.
 # The big p-tap ring holds every NMOS and has tap lines between the rows.
 set pitch 1.3
-set ring_x 9.4
-set well_x 8.2
-set edge_x 9.6
+set ring_x 10.05
+set well_x 8.85
+set edge_x 10.25
 
 set y_ring_bottom 0.0
 set y_clk1 0.75
 set y_footer 1.75
-set y_tap_footer 2.7
+set y_tap_footer 2.85
 set y_well_bottom 3.45
 set y_clkc 4.2
 set y_charge 4.95
 set y_well_top 5.7
 set y_tap_array 6.45
 set y_tail 7.3
-set y_tail_bar 8.0
+set y_tail_bar 7.71
 set y_array 10.4
+set y_quad 10.6
+set y_dn 8.55
+set y_dp 9.0
+set y_join 11.05
 set y_outn 9.8
 set y_outp 11.0
 set y_inn 13.15
@@ -228,8 +234,9 @@ set y_pclkc 24.5
 set y_pwell_top 25.1
 
 # Input array slots from the left: gate, drain, source, drain side. Slots 0
-# and 13 are dummies. INP and INN devices mirror each other about the centre
-# and share one centroid, and each side has three drains on either hand.
+# and 13 are dummies, and slots 6 and 7 are the columns of the main pair's
+# quad. INP and INN devices mirror each other about the centre and share one
+# centroid, and each side has three drains on either hand.
 set slots {
     {}
     {INN OUTP XP4 1}
@@ -237,8 +244,8 @@ set slots {
     {INN OUTP XP3 -1}
     {INP OUTN XN1 -1}
     {INP OUTN XN0 1}
-    {INP DN TAIL -1}
-    {INN DP TAIL 1}
+    quad
+    quad
     {INN OUTP XP0 -1}
     {INN OUTP XP1 1}
     {INP OUTN XN3 1}
@@ -247,9 +254,17 @@ set slots {
     {}
 }
 
+# The branches stand half a pitch further out than the quad columns, so
+# that the branches alone also share one centroid.
 proc slot_x {slot} {
     global pitch
-    return [expr {($slot - 6.5) * $pitch}]
+    set x [expr {($slot - 6.5) * $pitch}]
+    if {$slot < 6} {
+        set x [expr {$x - $pitch / 2.0}]
+    } elseif {$slot > 7} {
+        set x [expr {$x + $pitch / 2.0}]
+    }
+    return $x
 }
 
 # WELLS AND TAP RINGS
@@ -288,12 +303,15 @@ foreach side {-1 1} {
 # INPUT ARRAY
 
 set bus_width 0.3
-hwire metal2 $y_outn -7.01 7.01 $bus_width
-hwire metal2 $y_outp -7.01 7.01 $bus_width
-hwire metal2 $y_inn -7.35 7.35 $bus_width
-hwire metal2 $y_inp -7.35 7.35 $bus_width
-hwire metal2 $y_clk1 -$edge_x 9.3 $bus_width
-hwire metal2 $y_clkc -$edge_x 9.3 $bus_width
+set x_outputs [expr {[slot_x 12] - 0.14}]
+set x_inputs [expr {[slot_x 12] + 0.2}]
+set x_clocks [expr {$ring_x - 0.1}]
+hwire metal2 $y_outn -$x_outputs $x_outputs $bus_width
+hwire metal2 $y_outp -$x_outputs $x_outputs $bus_width
+hwire metal2 $y_inn -$x_inputs $x_inputs $bus_width
+hwire metal2 $y_inp -$x_inputs $x_inputs $bus_width
+hwire metal2 $y_clk1 -$edge_x $x_clocks $bus_width
+hwire metal2 $y_clkc -$edge_x $x_clocks $bus_width
 
 set array_bottom [expr {$y_array - 2.0}]
 set array_top [expr {$y_array + 2.0}]
@@ -302,8 +320,11 @@ set gate_top [expr {$y_array + [dict get $input gate_y2]}]
 
 for {set slot 0} {$slot < 14} {incr slot} {
     set x [slot_x $slot]
-    place $input $x $y_array
     set info [lindex $slots $slot]
+    if {$info eq "quad"} {
+        continue
+    }
+    place $input $x $y_array
 
     # Dummies: gate, source and drain on the ring
     if {$info eq ""} {
@@ -328,9 +349,6 @@ for {set slot 0} {$slot < 14} {incr slot} {
     }
 
     # Branch source down to its CLK1 footer and precharge PMOS
-    if {$source eq "TAIL"} {
-        continue
-    }
     set toward [expr {-$side}]
     set x_track [expr {$x + $toward * 0.3}]
     vwire metal1 $x_track $y_footer [expr {$array_bottom + 0.5}]
@@ -351,15 +369,71 @@ for {set slot 0} {$slot < 14} {incr slot} {
     via1 $x_via $y_clkc v h
 }
 
+# MAIN PAIR QUAD
+
+# Each side is two W 2 halves on a diagonal: INP over INN on the left, INN
+# over INP on the right. The INP halves both have their drain on the left and
+# the INN halves on the right, which keeps three drains on either hand, so the
+# lower halves have their drain on the inner strip. The lower gates climb on
+# metal3 because the lower halves have their contacts at the bottom. The
+# quad sits 0.2 um above the branches so that those contacts clear the tail
+# drain. The DN row runs below the DP row, the order that gave the smaller
+# systematic offset in the extracted comparator (0.09 mV against 0.25 mV at tt).
+set y_upper [expr {$y_quad + 1.25}]
+set y_lower [expr {$y_quad - 1.25}]
+set quad_top [expr {$y_upper - 1.0}]
+set quad_bottom [expr {$y_lower - 1.0}]
+set x_jog 1.45
+foreach side {-1 1} {
+    set x [slot_x [expr {$side < 0 ? 6 : 7}]]
+    set y_top_bus [expr {$side < 0 ? $y_inp : $y_inn}]
+    set y_bottom_bus [expr {$side < 0 ? $y_inn : $y_inp}]
+    place $upper $x $y_upper
+    place $lower $x $y_lower
+
+    # Upper gate to its bus
+    rect metal1 [expr {$x - 0.155}] [expr {$y_upper + [dict get $upper gate_y1]}] [expr {$x + 0.155}] $y_top_bus
+    via1 $x $y_top_bus v h
+
+    # Lower gate on metal3, both risers as long as each other. The via stack
+    # stands 5 nm in from the pad to keep the tail feeder 0.14 um away.
+    set y_gate [gate_y $lower $y_lower]
+    set x_gate [expr {$x - $side * 0.005}]
+    via via1 0.26 metal1 h metal2 h 0.03 $x_gate $y_gate
+    via2 $x_gate $y_gate v v
+    vwire metal3 $x_gate $y_gate [expr {$y_inp + 0.19}] 0.3
+    via2 $x_gate $y_bottom_bus v v
+
+    # Lower drain across to the far side on metal2, then up beside the
+    # quad to the upper drain of the same net
+    set x_drain [expr {$x - $side * 0.305}]
+    set x_far [expr {-$side * $x_jog}]
+    set y_row [expr {$side < 0 ? $y_dp : $y_dn}]
+    via1 $x_drain $y_row v h
+    hwire metal2 $y_row [expr {min($x_drain, $x_far)}] [expr {max($x_drain, $x_far)}] 0.26
+    via1 $x_far $y_row v h
+
+    set x_jog_own [expr {$side * $x_jog}]
+    set x_outer [strip_x $upper $x $side]
+    vwire metal1 $x_jog_own [expr {min($y_dn, $y_dp) - 0.18}] [expr {$y_join + 0.115}]
+    rect metal1 [expr {min($x_jog_own, $x_outer) - 0.115}] [expr {$y_join - 0.115}] [expr {max($x_jog_own, $x_outer) + 0.115}] [expr {$y_join + 0.115}]
+}
+
 # TAIL
 
 # The tail device is turned on its side so that its drain faces the pair
-# and its gate contact sits on the centre line under the CLKC riser.
+# and its gate contact sits on the centre line under the CLKC riser. A bar
+# under the lower gate pads feeds the outer strips of the lower halves, and
+# a narrow spine between the lower drains reaches the inner strips of the
+# upper halves.
 place $tail -0.4 $y_tail 90
-vwire metal1 -0.35 [expr {$y_tail + 0.2}] [expr {$array_bottom + 0.5}]
-vwire metal1 0.35 [expr {$y_tail_bar - 0.1}] [expr {$array_bottom + 0.5}]
-hwire metal1 $y_tail_bar -0.465 0.465 0.2
 vwire metal1 -0.4 $y_tap_array [expr {$y_tail - 0.2}]
+hwire metal1 $y_tail_bar -1.085 1.085 0.18
+foreach side {-1 1} {
+    vwire metal1 [expr {$side * 1.015}] [expr {$y_tail_bar - 0.09}] [expr {$quad_bottom + 0.1}] 0.14
+}
+vwire metal1 0 [expr {$y_tail_bar - 0.09}] [expr {$quad_top + 0.2}] 0.14
+rect metal1 -0.33 $quad_top 0.33 [expr {$quad_top + 0.2}]
 strap -0.485 [expr {$y_tap_array - 0.085}] -0.315 [expr {$y_tap_array + 0.085}]
 stack13 0.085 $y_tail v
 
@@ -384,13 +458,18 @@ foreach side {-1 1} {
     set x_source [strip_x $latchn $x [expr {-$side}]]
     set x_drain [strip_x $latchn $x $side]
 
-    # DN or DP from the main pair drain
+    # DN or DP from the upper drain of the quad
     set x_main [slot_x [expr {$side < 0 ? 6 : 7}]]
-    vwire metal1 [expr {$x_main + $side * 0.46}] [expr {$array_bottom + 0.6}] [expr {$y_latch - 1.3}]
+    vwire metal1 [expr {$x_main + $side * 0.46}] [expr {$y_join - 0.115}] [expr {$y_latch - 1.3}]
 
-    # Own output from the nearest branch drain
+    # Own output from the nearest branch drain, stepping in above the
+    # DN or DP jog beside the quad
     set x_branch [slot_x [expr {$side < 0 ? 5 : 8}]]
-    vwire metal1 [expr {$x_branch - $side * 0.44}] [expr {$y_array + 1.1}] [expr {$y_latch - 1.3}]
+    set x_strip [strip_x $input $x_branch [expr {-$side}]]
+    set x_own [expr {$x + $side * 0.42}]
+    set y_turn [expr {$y_array + 1.1}]
+    rect metal1 [expr {min($x_strip, $x_own) - 0.115}] [expr {$y_turn - 0.115}] [expr {max($x_strip, $x_own) + 0.115}] [expr {$y_turn + 0.115}]
+    vwire metal1 $x_own [expr {$y_turn - 0.115}] [expr {$y_latch - 1.3}]
 
     # Output and inner node carried past the gate contact to the PMOS row
     set x_out [expr {$x + $side * 0.555}]

@@ -1,18 +1,24 @@
-# Magic sky130 script: places and wires trim_array, then writes trim_array.mag and .gds
-
 drc off
 snap internal
 load trim_array -force
 box 0 0 0 0
 
+# SIZES
+set unit_length 0.30   ;# unit L, tuned against the trim range
+set unit_width 0.42
+
 # DRAWING HELPERS
 
+proc grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
 proc um {value} {
-    return [format %.3fum $value]
+    return [format %.3fum [grid $value]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -36,9 +42,14 @@ proc via2 {x y} {
     sky130::via2_draw
 }
 
-proc via3 {x y} {
-    centred $x $y 0.32
-    sky130::via3_draw
+proc vwire {layer x y1 y2 {width 0.26}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
 # Tap ring on the centre lines x1 y1 x2 y2, with first metal over its local interconnect
@@ -59,373 +70,370 @@ proc tap_ring {kind x1 y1 x2 y2} {
     }
 }
 
-# One device definition from the kit generator, placed later by its origin
-proc device_cell {device args} {
-    box 0 0 0 0
-    set before [cellname list children trim_array]
-    magic::gencell sky130::$device scratch {*}$args
-    set cell ""
-    foreach child [cellname list children trim_array] {
-        if {[lsearch $before $child] < 0} {
-            set cell $child
-        }
-    }
-    select cell scratch
-    delete
-    return $cell
-}
-
-proc place {cell name x y} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-}
-
 proc label_port {name layer x1 y1 x2 y2 side} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name $side $layer
     port make
 }
 
+# Driver device from the kit generator, with the centre of its diffusion, the
+# offset of its source and drain strips and the offset of its gate contact
+proc device_cell {type width contact} {
+    if {$contact eq "top"} {
+        set sides {topc 1 botc 0}
+    } else {
+        set sides {topc 0 botc 1}
+    }
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type scratch w $width l 0.15 nf 1 m 1 guard 0 {*}$sides \
+        full_metal 0 viasrc 0 viadrn 0 viagate 0
+    set name [instance list celldef scratch]
+    select cell scratch
+    delete
+
+    load $name
+    select top cell
+    expand
+    select clear
+    select area [expr {[string match n* $type] ? "ndiffc" : "pdiffc"}]
+    lassign [select bbox] sx1 sy1 sx2 sy2
+    select clear
+    select area polycont
+    lassign [select bbox] gx1 gy1 gx2 gy2
+    select clear
+    load trim_array
+
+    set unit 0.005
+    set cx [expr {($sx1 + $sx2) * $unit / 2.0}]
+    set cy [expr {($sy1 + $sy2) * $unit / 2.0}]
+    return [dict create name $name cx $cx cy $cy width $width \
+        strip [expr {($sx2 - $sx1) * $unit / 2.0 - 0.085}] \
+        contact [expr {($sy2 - $sy1) * $unit / 2.0}] \
+        gate [expr {($gy1 + $gy2) * $unit / 2.0 - $cy}]]
+}
+
+proc place {geometry name x y} {
+    box 0 0 0 0
+    getcell [dict get $geometry name] child 0 0 parent [um [expr {$x - [dict get $geometry cx]}]] \
+        [um [expr {$y - [dict get $geometry cy]}]]
+    identify $name
+}
+
 # UNIT ARRAY
 
-set unit_length 0.30
-set unit_cell [device_cell sky130_fd_pr__nfet_01v8 w 0.42 l $unit_length nf 1 m 1 guard 0 topc 1 botc 0 \
-    full_metal 1 viasrc 0 viadrn 0 viagate 0]
-
-# source and drain contacts sit 0.35 um out from the gate's centre at L 0.24
-set tie_half [expr {0.35 + ($unit_length - 0.24) / 2.0}]
-set pitch_x 1.4
+# Each row is one poly gate line over 16 units of 18 places, the units tied
+# source to drain in local interconnect and joined per group by a first metal
+# bus. The rows are OUTP, OUTN, OUTP, OUTN from the top, and the array turned
+# half a turn with OUTP and OUTN exchanged is the array itself, so both nets
+# see the same wiring. Rows in the upper half have their buses above the gate
+# line and their gate contact below, the lower half the other way round.
+set pitch_x 0.69
 set pitch_y 1.3
-set columns 18
-set rows 6
+set places 18
+set gate_half [expr {$unit_length / 2.0}]
+set diffusion_half [expr {$gate_half + 0.29}]
+set contact_near [expr {$gate_half + 0.055}]
+set contact_far [expr {$gate_half + 0.225}]
 
-proc column_x {c} {
-    global pitch_x
-    return [expr {$c * $pitch_x}]
+proc place_x {place} {
+    global pitch_x places
+    return [expr {($place - ($places - 1) / 2.0) * $pitch_x}]
 }
 
-proc row_y {r} {
+proc row_y {row} {
     global pitch_y
-    return [expr {-$r * $pitch_y}]
+    return [expr {(2.5 - $row) * $pitch_y}]
 }
 
-# Groups by column, mirrored about the centre, with every column holding OUTP units
-# in rows 1 and 3 and OUTN units in rows 2 and 4. Rows alternate so that each net has
-# one dummy row and three rows of the other net beside its own; with P N N P the outer
-# OUTP rows faced the dummies and OUTP carried 1.1 fF more wiring than OUTN.
-set column_group {- 4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4 -}
-set row_side {- P N P N -}
+# Row: net, bus side, gate contact place, then group and control net per
+# place ("-" for a place without a unit, "c" for the gate contact)
+set row_nets {OUTP OUTN OUTP OUTN}
+set row_bus {1 1 -1 -1}
+set contact_place {5 12 5 12}
+set row_places [list \
+    {4 4 4 4 4 c 4 4 4 4 4 4 - 4 4 4 4 4} \
+    {- 3 3 3 3 - 3 3 3 3 2 2 c 2 2 1 1 0} \
+    {0 1 1 2 2 c 2 2 3 3 3 3 - 3 3 3 3 -} \
+    {4 4 4 4 4 - 4 4 4 4 4 4 c 4 4 4 4 4}]
 
-proc control_net {group side} {
+# Place of each control net's track, mirrored between the two halves
+array set track_place {
+    TBAR4 8 TBUF4 9
+    TBAR3 3 TBUF3 14
+    TBAR2 10 TBUF2 7
+    TBAR1 15 TBUF1 2
+    TBAR0 17 TBUF0 0
+}
+
+# Groups 0 to 3 put their units on OUTN through TBAR and group 4 through TBUF
+proc control_net {group net} {
     if {$group == 4} {
-        return [expr {$side eq "P" ? "TBAR4" : "TBUF4"}]
+        return [expr {$net eq "OUTP" ? "TBAR4" : "TBUF4"}]
     }
-    return [expr {$side eq "P" ? "TBUF$group" : "TBAR$group"}]
+    return [expr {$net eq "OUTP" ? "TBUF$group" : "TBAR$group"}]
 }
 
-proc is_dummy {c r} {
-    global column_group row_side
-    set group [lindex $column_group $c]
-    set side [lindex $row_side $r]
-    if {$group eq "-" || $side eq "-"} {
-        return 1
-    }
-    # group 0 has one unit a side, in rows 3 and 4
-    if {$group == 0 && $r < 3} {
-        return 1
-    }
-    return 0
-}
+set line_left [expr {[place_x 0] - $unit_width / 2.0 - 0.13}]
+set line_right [expr {[place_x [expr {$places - 1}]] + $unit_width / 2.0 + 0.13}]
 
-set ring_left [expr {[column_x 0] - 1.0}]
-set ring_right [expr {[column_x 17] + 1.0}]
+# Outer edges shared by the array and the driver rings
+set ring_left -9.0
+set ring_right 9.0
 set array_top [expr {[row_y 0] + 0.9}]
 set array_bottom [expr {[row_y 5] - 0.9}]
 
-# Strap from a unit's tied source and drain to the control track of its side
-proc track_strap {x y side} {
-    if {$side eq "P"} {
-        rect metal1 [expr {$x - 0.53}] [expr {$y - 0.43}] [expr {$x + 0.145}] [expr {$y - 0.17}]
-        via1 [expr {$x - 0.35}] [expr {$y - 0.30}]
-    } else {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.43}] [expr {$x + 0.53}] [expr {$y - 0.17}]
-        via1 [expr {$x + 0.35}] [expr {$y - 0.30}]
-    }
-}
+for {set row 1} {$row <= 4} {incr row} {
+    set index [expr {$row - 1}]
+    set net [lindex $row_nets $index]
+    set bus [lindex $row_bus $index]
+    set y [row_y $row]
 
-# Units and dummies
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $columns} {incr c} {
-        set x [column_x $c]
-        set y [row_y $r]
-        place $unit_cell unit_${r}_$c $x $y
-        set group [lindex $column_group $c]
-        set side [lindex $row_side $r]
+    rect poly $line_left [expr {$y - $gate_half}] $line_right [expr {$y + $gate_half}]
 
-        if {![is_dummy $c $r]} {
-            # source and drain tied, then to the control track of its side
-            rect locali [expr {$x - $tie_half}] [expr {$y - 0.385}] [expr {$x + $tie_half}] [expr {$y - 0.215}]
-            mcon $x [expr {$y + 0.33}]
-            mcon $x [expr {$y - 0.30}]
-            track_strap $x $y $side
+    for {set place 0} {$place < $places} {incr place} {
+        set group [lindex $row_places $index $place]
+        set x [place_x $place]
+        if {$group eq "-"} {
             continue
         }
 
-        # dummy: gate, source and drain on one plate
-        rect locali [expr {$x - $tie_half}] [expr {$y - 0.385}] [expr {$x + $tie_half}] [expr {$y + 0.415}]
-        if {$side eq "-"} {
-            mcon $x [expr {$y + 0.33}]
-        } elseif {$group eq "-"} {
-            if {$c == 0} {
-                rect locali [expr {$ring_left - 0.085}] [expr {$y - 0.385}] $x [expr {$y - 0.215}]
-            } else {
-                rect locali $x [expr {$y - 0.385}] [expr {$ring_right + 0.085}] [expr {$y - 0.215}]
-            }
-        } else {
-            # spare places of the group 0 column, tied through the upper track segments
-            mcon $x [expr {$y - 0.30}]
-            track_strap $x $y $side
+        # Gate contact on the side away from the bus
+        if {$group eq "c"} {
+            set side [expr {-$bus}]
+            set y_contact [expr {$y + $side * ($gate_half + 0.1)}]
+            rect poly [expr {$x - 0.165}] $y [expr {$x + 0.165}] [expr {$y + $side * ($gate_half + 0.265)}]
+            rect polycont [expr {$x - 0.085}] [expr {$y_contact - 0.085}] [expr {$x + 0.085}] [expr {$y_contact + 0.085}]
+            rect locali [expr {$x - 0.165}] [expr {$y_contact - 0.165}] [expr {$x + 0.165}] [expr {$y_contact + 0.165}]
+            mcon $x $y_contact
+            via1 $x $y_contact
+            via2 $x $y_contact
+            set contact_y($row) $y_contact
+            continue
         }
+
+        # Unit, source and drain tied across the gate
+        set control [control_net $group $net]
+        rect ndiffusion [expr {$x - $unit_width / 2.0}] [expr {$y - $diffusion_half}] [expr {$x + $unit_width / 2.0}] [expr {$y + $diffusion_half}]
+        rect nfetlvt [expr {$x - $unit_width / 2.0}] [expr {$y - $gate_half}] [expr {$x + $unit_width / 2.0}] [expr {$y + $gate_half}]
+        foreach side {-1 1} {
+            rect ndcontact [expr {$x - 0.085}] [expr {$y + $side * $contact_near}] [expr {$x + 0.085}] [expr {$y + $side * $contact_far}]
+        }
+        rect locali [expr {$x - 0.165}] [expr {$y - $contact_far - 0.08}] [expr {$x + 0.165}] [expr {$y + $contact_far + 0.08}]
+        rect mcon [expr {$x - 0.085}] [expr {$y + $bus * $contact_near}] [expr {$x + 0.085}] [expr {$y + $bus * $contact_far}]
+        lappend spans($control) $x
     }
+
+    # Group buses over the contacts on the bus side
+    set y_bus [expr {$y + $bus * ($contact_near + $contact_far) / 2.0}]
+    set bus_y($row) $y_bus
+    foreach control [array names spans] {
+        set xs [lsort -real $spans($control)]
+        hwire metal1 $y_bus [expr {[lindex $xs 0] - 0.145}] [expr {[lindex $xs end] + 0.145}] 0.29
+        set control_row($control) $row
+    }
+    array unset spans
+}
+
+# Dummy gate lines over field, tied to the ring at opposite ends
+foreach row {0 5} end {-1 1} {
+    set y [row_y $row]
+    set x_end [expr {$end < 0 ? $ring_left : $ring_right}]
+    set x_tie [expr {$end < 0 ? $line_left - 0.4 : $line_right + 0.4}]
+    rect poly [expr {min($line_left, $x_tie - 0.165)}] [expr {$y - $gate_half}] [expr {max($line_right, $x_tie + 0.165)}] [expr {$y + $gate_half}]
+    rect poly [expr {$x_tie - 0.165}] [expr {$y - 0.165}] [expr {$x_tie + 0.165}] [expr {$y + 0.165}]
+    rect polycont [expr {$x_tie - 0.085}] [expr {$y - 0.085}] [expr {$x_tie + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {min($x_tie, $x_end)}] [expr {$y - 0.085}] [expr {max($x_tie, $x_end)}] [expr {$y + 0.085}]
+    rect locali [expr {$x_tie - 0.165}] [expr {$y - 0.165}] [expr {$x_tie + 0.165}] [expr {$y + 0.165}]
 }
 
 tap_ring p $ring_left $array_bottom $ring_right $array_top
 
-# Dummy rows: gate tracks on the ring
-foreach r {0 5} {
-    set y [row_y $r]
-    rect metal1 $ring_left [expr {$y + 0.215}] $ring_right [expr {$y + 0.445}]
-}
-
 # OUTP AND OUTN
 
-# OUTP takes the outer rows from a trunk on the left, OUTN the inner rows from a
-# trunk on the right, drawn as mirror images so both carry the same wiring.
+# Third metal trunks from the top edge over every row, so both have the same
+# length and crossings whichever rows they contact
 set cell_top [expr {$array_top + 0.7}]
-set trunk_bottom [expr {[row_y 4] + 0.33 - 0.18}]
-foreach {net c} [list OUTP 0 OUTN 17] {
-    set x [column_x $c]
-    rect metal2 [expr {$x - 0.15}] $trunk_bottom [expr {$x + 0.15}] $cell_top
-    label_port $net metal2 [expr {$x - 0.15}] [expr {$cell_top - 0.3}] [expr {$x + 0.15}] $cell_top n
-}
-foreach r {1 2 3 4} {
-    set y [expr {[row_y $r] + 0.33}]
-    if {[lindex $row_side $r] eq "P"} {
-        rect metal1 [expr {[column_x 0] - 0.18}] [expr {$y - 0.115}] [expr {[column_x 16] + 0.3}] [expr {$y + 0.115}]
-        via1 [column_x 0] $y
-    } else {
-        rect metal1 [expr {[column_x 1] - 0.3}] [expr {$y - 0.115}] [expr {[column_x 17] + 0.18}] [expr {$y + 0.115}]
-        via1 [column_x 17] $y
-    }
+set trunk_bottom [expr {[row_y 4] - 0.6}]
+foreach net {OUTP OUTN} place {5 12} {
+    set x [place_x $place]
+    vwire metal3 $x $trunk_bottom $cell_top 0.3
+    label_port $net metal3 [expr {$x - 0.15}] [expr {$cell_top - 0.3}] [expr {$x + 0.15}] $cell_top n
 }
 
 # CONTROL TRACKS
 
-# Second metal down every column (P side left, N side right), third metal buses
-# below the array, and fourth metal from each track down to its bus, so the
-# driver outputs can rise on second metal anywhere.
-set bus_nets {TBAR4 TBUF4 TBAR3 TBUF3 TBAR2 TBUF2 TBAR1 TBUF1 TBAR0 TBUF0}
-set track_top [expr {[row_y 0] + 0.5}]
-set transition_y [expr {$array_bottom - 0.8}]
-set bus_top [expr {$transition_y - 2.0}]
-foreach net $bus_nets {
-    set bus_y($net) [expr {$bus_top - 0.8 * [lsearch $bus_nets $net]}]
-}
-
-for {set c 1} {$c <= 16} {incr c} {
-    set group [lindex $column_group $c]
-    foreach side {P N} offset {-0.35 0.35} drop {0 1.0} {
-        set x [expr {[column_x $c] + $offset}]
-        set net [control_net $group $side]
-        set low [expr {$transition_y - $drop}]
-        if {$group == 0} {
-            # upper segment on VSS for the spare places
-            set cut [expr {[row_y 2] - 0.75}]
-            rect metal2 [expr {$x - 0.13}] [expr {$cut + 0.07}] [expr {$x + 0.13}] $array_top
-            via1 $x $array_top
-            rect metal2 [expr {$x - 0.13}] [expr {$low - 0.19}] [expr {$x + 0.13}] [expr {$cut - 0.07}]
-        } else {
-            rect metal2 [expr {$x - 0.13}] [expr {$low - 0.19}] [expr {$x + 0.13}] $track_top
-        }
-        via2 $x $low
-        via3 $x $low
-        rect metal3 [expr {$x - 0.21}] [expr {$low - 0.3}] [expr {$x + 0.21}] [expr {$low + 0.3}]
-        rect metal4 [expr {$x - 0.17}] [expr {$bus_y($net) - 0.16}] [expr {$x + 0.17}] $low
-        via3 $x $bus_y($net)
-        lappend bus_span($net) $x
-    }
+# Second metal over the whole array at each net's place, so every track
+# crosses every row, then down into a third metal channel under the array
+set track_top [expr {$array_top - 0.4}]
+set channel_top [expr {$array_bottom - 0.7}]
+set level_pitch 0.7
+foreach control [array names track_place] {
+    set x_track($control) [place_x $track_place($control)]
+    via1 $x_track($control) $bus_y($control_row($control))
 }
 
 # DRIVERS
 
-# Per bit, inverter 1 (TRIM to TBAR) under inverter 2 (TBAR to TBUF), nMOS and
-# pMOS of one inverter with the same finger count, so every bit is one column.
-set finger 0.48
-foreach k {4 3 2 1 0} {
-    set fingers [expr {1 << $k}]
-    if {$fingers == 1} {
-        set contacts {topc 1 botc 1}
-    } else {
-        set contacts {topc 1 botc 0}
-    }
-    set ncell($k) [device_cell sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf $fingers m 1 guard 0 {*}$contacts \
-        full_metal 1 viasrc 0 viadrn 0 viagate 0]
-    set pcell($k) [device_cell sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf $fingers m 1 guard 0 {*}$contacts \
-        full_metal 1 viasrc 0 viadrn 0 viagate 0]
+# Ten inverter columns, inverter 1 of a bit (TRIM to TBAR) left of its
+# inverter 2 (TBAR to TBUF). NMOS are aligned at their tops and PMOS at their
+# bottoms, with the gate contacts facing each other across the two rings.
+set column_pitch 1.7
+set bits {0 1 2 3 4}
+set columns {}
+foreach bit $bits {
+    lappend columns [list $bit 1 TRIM$bit TBAR$bit] [list $bit 2 TBAR$bit TBUF$bit]
+}
+set column_count [llength $columns]
+proc column_x {column} {
+    global column_pitch column_count
+    return [expr {($column - ($column_count - 1) / 2.0) * $column_pitch - 0.2}]
 }
 
-# Fingered device wiring: gate bars joined by a strap on the left, sources up or
-# down to the rail bus, drains the other way to the output bus.
-proc wire_device {x0 y fingers type source_up} {
-    global finger
-    if {$type eq "n"} {
-        set pad_low 0.40
-        set pad_high 0.57
-        set bus_near 0.74
-        set bus_far 1.0
-    } else {
-        set pad_low 0.655
-        set pad_high 0.825
-        set bus_near 1.0
-        set bus_far 1.26
-    }
-    set xn [expr {$x0 + $finger * $fingers}]
+set max_n 0
+set max_p 0
+foreach bit $bits {
+    set ncell($bit) [device_cell nfet_01v8 [expr {0.42 * (1 << $bit)}] top]
+    set pcell($bit) [device_cell pfet_01v8 [expr {0.84 * (1 << $bit)}] bottom]
+    set max_n [expr {max($max_n, 0.42 * (1 << $bit))}]
+    set max_p [expr {max($max_p, 0.84 * (1 << $bit))}]
+}
+set n_gate [dict get $ncell(0) gate]
+set p_gate [dict get $pcell(0) gate]
 
-    # gate bars and strap
-    set last_top [expr {$fingers == 1 ? 0 : ($fingers - 1)}]
-    set last_bottom [expr {$fingers == 1 ? 0 : ($fingers - 2)}]
-    set top_end [expr {$x0 + 0.24 + $finger * $last_top + 0.165}]
-    set bottom_end [expr {$x0 + 0.24 + $finger * $last_bottom + 0.165}]
-    rect locali [expr {$x0 - 0.56}] [expr {$y + $pad_low}] $top_end [expr {$y + $pad_high}]
-    rect locali [expr {$x0 - 0.56}] [expr {$y - $pad_high}] $bottom_end [expr {$y - $pad_low}]
-    rect locali [expr {$x0 - 0.56}] [expr {$y - $pad_high}] [expr {$x0 - 0.39}] [expr {$y + $pad_high}]
-    mcon [expr {$x0 - 0.475}] $y
-    via1 [expr {$x0 - 0.475}] $y
+# Channel levels first, so the driver rows can be placed under them
+set nets [concat {*}[lmap column $columns {lindex $column 3}]]
+for {set index 0} {$index < $column_count} {incr index} {
+    set x_driver([lindex $columns $index 3]) [expr {[column_x $index] + 0.7}]
+}
 
-    # source and drain stubs
-    for {set i 0} {$i <= $fingers} {incr i} {
-        set x [expr {$x0 + $finger * $i}]
-        mcon $x $y
-        set up [expr {($i % 2 == 0) == $source_up}]
-        if {$up} {
-            rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$y + $bus_near}]
-        } else {
-            rect metal1 [expr {$x - 0.115}] [expr {$y - $bus_near}] [expr {$x + 0.115}] $y
+# A net's track runs down to its level and its driver output up to it, so
+# where a track and another net's output share an x, the output's level must
+# lie below the track's. The levels are set in that order.
+set order {}
+set remaining $nets
+while {[llength $remaining] > 0} {
+    set placed 0
+    foreach net $remaining {
+        set blocked 0
+        foreach other $remaining {
+            if {$other ne $net && abs($x_track($other) - $x_driver($net)) < 0.6} {
+                set blocked 1
+            }
+        }
+        if {!$blocked} {
+            lappend order $net
+            set remaining [lsearch -all -inline -not -exact $remaining $net]
+            set placed 1
+            break
         }
     }
-    set source_sign [expr {$source_up ? 1 : -1}]
-    set bus_left [expr {$x0 - 0.145}]
-    set bus_right [expr {$xn + 0.5}]
-    set source_low [expr {$y + $source_sign * $bus_near}]
-    set source_high [expr {$y + $source_sign * $bus_far}]
-    rect metal1 $bus_left [expr {min($source_low, $source_high)}] [expr {$xn + 0.145}] [expr {max($source_low, $source_high)}]
-    set drain_low [expr {$y - $source_sign * $bus_near}]
-    set drain_high [expr {$y - $source_sign * $bus_far}]
-    rect metal1 $bus_left [expr {min($drain_low, $drain_high)}] $bus_right [expr {max($drain_low, $drain_high)}]
-    return [expr {$y - $source_sign * ($bus_near + $bus_far) / 2.0}]
+    if {!$placed} {
+        error "trim_array: no order of channel levels for $remaining"
+    }
+}
+set level 0
+foreach net $order {
+    set y_level($net) [expr {$channel_top - $level * $level_pitch}]
+    incr level
+}
+set channel_bottom [expr {$channel_top - ($level - 1) * $level_pitch}]
+
+set ring_p_top [expr {$channel_bottom - 0.8}]
+set y_ptop [expr {$ring_p_top - 0.6}]
+set y_pbottom [expr {$y_ptop - $max_p}]
+set y_pgate [expr {$y_pbottom + $p_gate + [dict get $pcell(0) width] / 2.0}]
+set ring_p_bottom [expr {$y_pgate - 0.6}]
+set ring_n_top [expr {$ring_p_bottom - 1.0}]
+set y_ntop [expr {$ring_n_top - 0.6 - ($n_gate - [dict get $ncell(0) width] / 2.0)}]
+set y_ngate [expr {$y_ntop + $n_gate - [dict get $ncell(0) width] / 2.0}]
+set y_nbottom [expr {$y_ntop - $max_n}]
+set ring_n_bottom [expr {$y_nbottom - 0.6}]
+set cell_bottom [expr {$ring_n_bottom - 0.6}]
+
+# Tracks and their levels
+foreach net $nets {
+    set x $x_track($net)
+    set x_to $x_driver($net)
+    set y $y_level($net)
+    vwire metal2 $x [expr {$y - 0.15}] $track_top
+    # a track right beside its own driver joins it on second metal, since
+    # the two via pads would sit closer than the spacing
+    if {abs($x - $x_to) < 0.7} {
+        hwire metal2 $y [expr {min($x, $x_to) - 0.13}] [expr {max($x, $x_to) + 0.13}]
+        continue
+    }
+    via2 $x $y
+    via2 $x_to $y
+    hwire metal3 $y [expr {min($x, $x_to) - 0.15}] [expr {max($x, $x_to) + 0.15}]
 }
 
-# Rows from the buses down: nMOS of inverter 2, pMOS of inverter 2 and of
-# inverter 1 in one well, nMOS of inverter 1
-set last_bus [expr {$bus_top - 0.8 * ([llength $bus_nets] - 1)}]
-set ring_a_top [expr {$last_bus - 0.2 - 0.6 - 0.145}]
-set y_n2 [expr {$ring_a_top - 1.25}]
-set ring_a_bottom [expr {$y_n2 - 1.4}]
-set y_p2 [expr {$y_n2 - 3.95}]
-set ring_b_top [expr {$y_p2 + 1.6}]
-set y_p1 [expr {$y_p2 - 2.6}]
-set ring_b_bottom [expr {$y_p1 - 1.6}]
-set y_n1 [expr {$y_p1 - 3.95}]
-set ring_c_top [expr {$y_n1 + 1.4}]
-set ring_c_bottom [expr {$y_n1 - 1.25}]
-set cell_bottom [expr {$ring_c_bottom - 0.6}]
-
-# Bits side by side, centred under the array
-set width 0
-foreach k {4 3 2 1 0} {
-    set width [expr {$width + $finger * (1 << $k) + 1.4}]
-}
-set x0 [expr {([column_x 0] + [column_x 17]) / 2.0 - ($width - 1.4) / 2.0}]
-
-foreach k {4 3 2 1 0} {
-    set fingers [expr {1 << $k}]
-    set xn [expr {$x0 + $finger * $fingers}]
-    set xc [expr {($x0 + $xn) / 2.0}]
-    place $ncell($k) MI2N$k $xc $y_n2
-    place $pcell($k) MI2P$k $xc $y_p2
-    place $pcell($k) MI1P$k $xc $y_p1
-    place $ncell($k) MI1N$k $xc $y_n1
-    set out_n2 [wire_device $x0 $y_n2 $fingers n 1]
-    set out_p2 [wire_device $x0 $y_p2 $fingers p 0]
-    set out_p1 [wire_device $x0 $y_p1 $fingers p 1]
-    set out_n1 [wire_device $x0 $y_n1 $fingers n 0]
-
-    set x_gate [expr {$x0 - 0.475}]
-    set x_tbar [expr {$xn - 0.2}]
-    set x_tbuf [expr {$xn + 0.3}]
-
-    # TRIM up to the gates of inverter 1
-    rect metal2 [expr {$x_gate - 0.13}] $cell_bottom [expr {$x_gate + 0.13}] [expr {$y_p1 + 0.18}]
-    label_port TRIM$k metal2 [expr {$x_gate - 0.13}] $cell_bottom [expr {$x_gate + 0.13}] [expr {$cell_bottom + 0.3}] s
-
-    # TBAR: inverter 1 drains and inverter 2 gates, each up to the bus
-    rect metal2 [expr {$x_gate - 0.13}] [expr {$y_p2 - 0.18}] [expr {$x_gate + 0.13}] [expr {$bus_y(TBAR$k) + 0.19}]
-    via2 $x_gate $bus_y(TBAR$k)
-    rect metal2 [expr {$x_tbar - 0.13}] [expr {$out_n1 - 0.18}] [expr {$x_tbar + 0.13}] [expr {$bus_y(TBAR$k) + 0.19}]
-    via1 $x_tbar $out_n1
-    via1 $x_tbar $out_p1
-    via2 $x_tbar $bus_y(TBAR$k)
-    lappend bus_span(TBAR$k) $x_gate $x_tbar
-
-    # TBUF: inverter 2 drains up to the bus
-    rect metal2 [expr {$x_tbuf - 0.13}] [expr {$out_p2 - 0.18}] [expr {$x_tbuf + 0.13}] [expr {$bus_y(TBUF$k) + 0.19}]
-    via1 $x_tbuf $out_p2
-    via1 $x_tbuf $out_n2
-    via2 $x_tbuf $bus_y(TBUF$k)
-    lappend bus_span(TBUF$k) $x_tbuf
-
-    set x0 [expr {$xn + 1.4}]
+# Source or drain strip in first metal over its contacts, from y1 to y2
+proc strip {x y1 y2} {
+    rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
-foreach net $bus_nets {
-    set xs [lsort -real $bus_span($net)]
-    rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$bus_y($net) - 0.2}] [expr {[lindex $xs end] + 0.25}] [expr {$bus_y($net) + 0.2}]
+for {set index 0} {$index < $column_count} {incr index} {
+    lassign [lindex $columns $index] bit stage input output
+    set x [column_x $index]
+    set out [expr {$x + 0.7}]
+
+    foreach type {n p} {
+        set cell [expr {$type eq "n" ? $ncell($bit) : $pcell($bit)}]
+        set width [dict get $cell width]
+        set y [expr {$type eq "n" ? $y_ntop - $width / 2.0 : $y_pbottom + $width / 2.0}]
+        place $cell M${stage}[string toupper $type]$bit $x $y
+        set reach [dict get $cell contact]
+        set strip_x [dict get $cell strip]
+        rect mcon [expr {$x - $strip_x - 0.085}] [expr {$y - $reach}] [expr {$x - $strip_x + 0.085}] [expr {$y + $reach}]
+        rect mcon [expr {$x + $strip_x - 0.085}] [expr {$y - $reach}] [expr {$x + $strip_x + 0.085}] [expr {$y + $reach}]
+
+        # source to its ring, drain out to the output track
+        if {$type eq "n"} {
+            strip [expr {$x - $strip_x}] $ring_n_bottom [expr {$y + $reach + 0.06}]
+        } else {
+            strip [expr {$x - $strip_x}] [expr {$y - $reach - 0.06}] $ring_p_top
+        }
+        strip [expr {$x + $strip_x}] [expr {$y - $reach - 0.06}] [expr {$y + $reach + 0.06}]
+        rect metal1 [expr {$x + $strip_x}] [expr {$y - 0.115}] $out [expr {$y + 0.115}]
+        via1 $out $y
+        set y_drain($type) $y
+
+        set y_gate [expr {$type eq "n" ? $y_ngate : $y_pgate}]
+        mcon $x $y_gate
+        via1 $x $y_gate
+    }
+
+    vwire metal2 $out $y_drain(n) $y_level($output)
+    if {$stage == 1} {
+        vwire metal2 $x $cell_bottom [expr {$y_pgate + 0.13}]
+        label_port $input metal2 [expr {$x - 0.13}] $cell_bottom [expr {$x + 0.13}] [expr {$cell_bottom + 0.3}] s
+    } else {
+        vwire metal2 $x [expr {$y_ngate - 0.13}] [expr {$y_pgate + 0.13}]
+        hwire metal2 $y_ngate [expr {[column_x [expr {$index - 1}]] + 0.7}] $x 0.26
+    }
 }
 
-# GUARD RINGS AND RAILS
+# GUARD RINGS AND SUPPLIES
 
-tap_ring p $ring_left $ring_a_bottom $ring_right $ring_a_top
-tap_ring n $ring_left $ring_b_bottom $ring_right $ring_b_top
-tap_ring p $ring_left $ring_c_bottom $ring_right $ring_c_top
+tap_ring n $ring_left $ring_p_bottom $ring_right $ring_p_top
+tap_ring p $ring_left $ring_n_bottom $ring_right $ring_n_top
 
-# pMOS sources share one bus between the rows, tied to the well ring at both ends
-rect metal1 $ring_left [expr {$y_p1 + 1.0}] $ring_right [expr {$y_p2 - 1.0}]
-
-# NMOS sources reach their rings through the rail buses
-foreach {y sign} [list $y_n2 1 $y_n1 -1] {
-    set near [expr {$y + $sign * 0.74}]
-    set far [expr {$y + $sign * 1.25}]
-    rect metal1 $ring_left [expr {min($near, $far)}] $ring_right [expr {max($near, $far)}]
-}
-
-# VSS: array ring to ring A on first metal, ring A to ring C over the well on second metal
-rect metal1 [expr {$ring_left - 0.145}] $ring_a_top [expr {$ring_left + 0.145}] $array_bottom
+# VSS on second metal down the left side to both p-tap rings
 set x_vss [expr {$ring_left - 0.6}]
-rect metal2 [expr {$x_vss - 0.15}] [expr {$ring_c_bottom - 0.15}] [expr {$x_vss + 0.15}] [expr {$ring_a_bottom + 0.15}]
-foreach y [list $ring_a_bottom $ring_c_bottom] {
+rect metal2 [expr {$x_vss - 0.15}] [expr {$ring_n_bottom - 0.15}] [expr {$x_vss + 0.15}] [expr {$array_bottom + 0.15}]
+foreach y [list $ring_n_bottom $array_bottom] {
     rect metal1 [expr {$x_vss - 0.18}] [expr {$y - 0.145}] $ring_left [expr {$y + 0.145}]
     via1 $x_vss $y
 }
-label_port VSS metal2 [expr {$x_vss - 0.15}] [expr {$ring_c_bottom - 0.15}] [expr {$x_vss + 0.15}] [expr {$ring_a_bottom + 0.15}] w
+label_port VSS metal2 [expr {$x_vss - 0.15}] [expr {$ring_n_bottom - 0.15}] [expr {$x_vss + 0.15}] [expr {$array_bottom + 0.15}] w
 
-set y_vdda [expr {($y_p2 + $y_p1) / 2.0}]
+set y_vdda [expr {($ring_p_bottom + $ring_p_top) / 2.0}]
 label_port VDDA metal1 [expr {$ring_left - 0.145}] [expr {$y_vdda - 0.3}] [expr {$ring_left + 0.145}] [expr {$y_vdda + 0.3}] w
 
 # OUTPUT
 
 select top cell
-puts "trim_array bounding box (um): [box width] x [box height] internal, [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}]"
+puts "trim_array bounding box (um): [expr {[box width] * 0.005}] x [expr {[box height] * 0.005}]"
 writeall force trim_array {*}[cellname list children trim_array]
 gds write trim_array
 quit -noprompt

@@ -1,7 +1,5 @@
 * Mayarc core
 
-.include comparator_wires.spice
-
 .subckt mayarc_core VDDA VSS VREFP VREFN VCM VINP VINN CLK TRACK CMP_EN
 + DACP7 DACP6 DACP5 DACP4 DACP3 DACP2 DACP1 DACP0
 + DACN7 DACN6 DACN5 DACN4 DACN3 DACN2 DACN1 DACN0
@@ -21,11 +19,8 @@ xcdac_n TOPN BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND DACN7 DACN6 DACN5 DACN4 DACN3 D
 * COMPARATOR
 * A top plate moves against its own input, so TOPN is the comparator's positive input
 * and DECISION is 1 when VINP - VINN is above the trial level.
-xcomparator CLKC CLK1 TOPN TOPP OUTP OUTN VDDA VSS comparator
-xclk1_gen CLKC CLK1 VDDA VSS clk1_gen
-xtrim_array TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN VDDA VSS trim_array
-xsr_latch OUTN OUTP DECISION DECISIONB VDDA VSS sr_latch
-xcomparator_wires OUTP OUTN CLK1 VSS comparator_wires
+* The comparator, its CLK1 generator, trim array and SR latch are one drawn group.
+xcomparator_group CLKC TOPN TOPP TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DECISION VDDA VSS comparator_group
 
 * CLOCKS AND PHASES
 xclock_gen CLK TRACK CMP_EN CLKC TOP_ON TOP_ONB BOT_ON BOT_ONB DRV_EN DRV_ENB VDDA VSS clock_gen

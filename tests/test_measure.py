@@ -114,3 +114,27 @@ def test_decision_without_trigger_fails():
     rows = "set rows {{0 0 0} {10e-9 0 1}}\n"
     with pytest.raises(TclError):
         measure(rows + "measure::decision_delays $rows 0 10e-9 1 0.5 1 2")
+
+
+def test_cycle_delays_at_given_starts():
+    # the second cycle read from 11 ns on, as after a gap in the conversion pattern
+    out = measure(EDGES + "puts [measure::cycle_delays $rows {1e-9 11e-9} 8e-9 0.5 1 2]")
+    first, second = (float(word) for word in out.split())
+    assert first == pytest.approx(0.5e-9)
+    assert second == pytest.approx(1.5e-9)
+    # a start after the clock edge leaves that cycle without a trigger
+    with pytest.raises(TclError, match="no rising trigger"):
+        measure(EDGES + "measure::cycle_delays $rows {1e-9 12.5e-9} 5e-9 0.5 1 2")
+    # a window that closes before the decision changes gives no delay
+    assert measure(EDGES + "puts [llength [lindex [measure::cycle_delays $rows {11e-9} 2e-9 0.5 1 2] 0]]") == "0"
+
+
+@pytest.mark.parametrize("volts, supply, bit", [("0.91", "1.8", "1"), ("0.89", "1.8", "0"), ("1.7", "1.8", "1"), ("0.05", "1.62", "0"), ("0.82", "1.62", "1")])
+def test_sampled_switches_at_half_supply(volts, supply, bit):
+    assert measure(f"puts [measure::sampled {volts} {supply}]") == bit
+
+
+@pytest.mark.parametrize("volts, supply", [("", "1.8"), ("high", "1.8"), ("0.9", "0"), ("0.9", "x")])
+def test_sampled_rejects_garbled_input(volts, supply):
+    with pytest.raises(TclError):
+        measure(f"puts [measure::sampled {{{volts}}} {{{supply}}}]")

@@ -10,11 +10,11 @@ C {devices/iopin.sym} -600 -270 0 0 {name=p3 lab=VDDA}
 C {devices/iopin.sym} -600 -240 0 0 {name=p4 lab=VSS}
 T {CLK1 = CLKC and not (CLKC delayed by a starved inverter)} -400 -360 0 0 0.3 0.3 {}
 T {Bias} -560 -180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 -80 0 0 {name=RB L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 -80 0 0 {name=RB L=165 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -500 -110 0 0 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -500 -50 0 0 {name=l2 lab=NB}
 C {devices/lab_pin.sym} -520 -80 0 0 {name=l3 lab=VSS}
-T {300 kOhm keeps the bias at a few uA} -470 -120 0 0 0.2 0.2 {}
+T {165 kOhm: a few uA of bias, and CLK1 ends once the outputs have integrated} -470 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -520 50 0 0 {name=MB L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -500 20 0 0 {name=l4 lab=NB}
 C {devices/lab_pin.sym} -540 50 0 0 {name=l5 lab=NB}
@@ -37,8 +37,8 @@ C {devices/lab_pin.sym} -230 70 0 0 {name=l16 lab=NS}
 C {devices/lab_pin.sym} -270 100 0 0 {name=l17 lab=NB}
 C {devices/lab_pin.sym} -230 130 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} -230 100 0 0 {name=l19 lab=VSS}
-T {4x the bias: CLK1 lasts 1.1 ns at ss_cold and
-0.68 ns at ff_hot, just past the 2 mV decision} -210 140 0 0 0.2 0.2 {}
+T {4x the bias. A CLK1 that outlasts the integration lets the
+branches invert a small decision at ss_cold} -210 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 0 0 0 {name=MCD L=1 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 -30 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} -120 0 0 0 {name=l21 lab=X1}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 410 100 0 0 {name=l53 lab=DB}
 C {devices/lab_pin.sym} 450 130 0 0 {name=l54 lab=VSS}
 C {devices/lab_pin.sym} 450 100 0 0 {name=l55 lab=VSS}
 T {CLKC on top of the stack for a fast CLK1 rise} 470 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -100 0 0 {name=MP6 L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -100 0 0 {name=MP6 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -130 0 0 {name=l56 lab=VDDA}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l57 lab=CB}
 C {devices/lab_pin.sym} 660 -70 0 0 {name=l58 lab=CLK1}
@@ -99,5 +99,5 @@ C {devices/lab_pin.sym} 660 -30 0 0 {name=l60 lab=CLK1}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l61 lab=CB}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l62 lab=VSS}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l63 lab=VSS}
-T {P 3 / N 1.5 drive the ten footers
-(about 35 fF) in under 100 ps at ss_cold} 680 -60 0 0 0.2 0.2 {}
+T {P 6 / N 1.5: a fast rise into the ten footers starts the
+branches early (0.1 ns of delay at ss_cold); the fall stays slower} 680 -60 0 0 0.2 0.2 {}

@@ -23,9 +23,9 @@ C {devices/lab_pin.sym} 120 -30 0 0 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l6 lab=OUTN}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l7 lab=OUTP}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l8 lab=VDDA}
-T {W 12 holds the winning output
-above 0.8 VDDA against five
-branches while CLK1 is high} 150 -80 0 0 0.2 0.2 {}
+T {W 12 pulls the winner back once CLK1
+ends; a wider pair loads the outputs
+more than it gains (8 to 20 tried)} 150 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 100 0 0 {name=M3 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 70 0 0 {name=l9 lab=OUTN}
 C {devices/lab_pin.sym} -120 100 0 0 {name=l10 lab=OUTP}
@@ -38,18 +38,18 @@ C {devices/lab_pin.sym} 120 130 0 0 {name=l15 lab=DP}
 C {devices/lab_pin.sym} 120 100 0 0 {name=l16 lab=VSS}
 T {LVT so the latch still has gain
 at mid-rail at ss, -40 C, 1.62 V} 150 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 200 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 200 0 0 {name=M1[1:0] L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -80 170 0 0 {name=l17 lab=DN}
 C {devices/lab_pin.sym} -120 200 0 0 {name=l18 lab=INP}
 C {devices/lab_pin.sym} -80 230 0 0 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} -80 200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M2 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M2[1:0] L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 170 0 0 {name=l21 lab=DP}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l22 lab=INN}
 C {devices/lab_pin.sym} 120 230 0 0 {name=l23 lab=TAIL}
 C {devices/lab_pin.sym} 120 200 0 0 {name=l24 lab=VSS}
-T {W/L 4/0.35 sets 4.6 mV Vt sigma a device
-and keeps the pair near moderate inversion} 150 180 0 0 0.2 0.2 {}
+T {two halves of 2/0.35 a side, crossed in a common-centroid quad;
+together 4/0.35, 4.6 mV Vt sigma, near moderate inversion} 150 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MT L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l25 lab=TAIL}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l26 lab=CLKC}
@@ -91,15 +91,15 @@ C {devices/lab_pin.sym} -480 70 0 0 {name=l49 lab=OUTN}
 C {devices/lab_pin.sym} -520 100 0 0 {name=l50 lab=INP}
 C {devices/lab_pin.sym} -480 130 0 0 {name=l51 lab=XN[4:0]}
 C {devices/lab_pin.sym} -480 100 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -500 200 0 0 {name=MFN[4:0] L=0.42 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -500 200 0 0 {name=MFN[4:0] L=0.42 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -480 170 0 0 {name=l53 lab=XN[4:0]}
 C {devices/lab_pin.sym} -520 200 0 0 {name=l54 lab=CLK1}
 C {devices/lab_pin.sym} -480 230 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} -480 200 0 0 {name=l56 lab=VSS}
-T {same W/L as M1, one instance a branch} -760 -90 0 0 0.2 0.2 {}
-T {footer 0.84/0.42 limits the branch current
-(trim step spread, 0.8 VDDA hold) and its
-area keeps its offset share near 1 mV} -760 260 0 0 0.2 0.2 {}
+T {same W/L as the main pair, one instance a branch} -760 -90 0 0 0.2 0.2 {}
+T {footer 1.2/0.42 limits the branch current: 0.84 gave 1.5 ns
+at ss_cold on the floating top plates, and 1.68 widens the
+trim step's spread past its window (design notes)} -760 260 0 0 0.2 0.2 {}
 T {precharge on CLKC, never on CLK1,
 so no static path after CLK1 falls} -860 -20 0 0 0.2 0.2 {}
 T {Parallel branches on OUTP (gate INN)} 500 -120 0 0 0.3 0.3 {}
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 520 70 0 0 {name=l61 lab=OUTP}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l62 lab=INN}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l63 lab=XP[4:0]}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MFP[4:0] L=0.42 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MFP[4:0] L=0.42 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l65 lab=XP[4:0]}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l66 lab=CLK1}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l67 lab=VSS}

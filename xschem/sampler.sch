@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1620 230 0 0 {name=l71 lab=BD}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l72 lab=VDDA}
 T {dummy unit, same as B0} 1560 260 0 0 0.2 0.2 {}
 T {TOP-PLATE SWITCH} 1900 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 0 0 0 {name=MNT L=0.15 W=10 nf=2 mult=8 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 0 0 0 {name=MNT L=0.15 W=10 nf=2 mult=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l73 lab=TOP}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l74 lab=TOP_ON}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l75 lab=VCM}
@@ -134,8 +134,8 @@ C {devices/lab_pin.sym} 1920 170 0 0 {name=l77 lab=VCM}
 C {devices/lab_pin.sym} 1880 200 0 0 {name=l78 lab=TOP_ONB}
 C {devices/lab_pin.sym} 1920 230 0 0 {name=l79 lab=TOP}
 C {devices/lab_pin.sym} 1920 200 0 0 {name=l80 lab=VDDA}
-T {NMOS carries the switch at VCM, 0.81 V at ss. 80 um, because its channel
-charge and gate overlap pull both top plates down as it opens: 420 um
-dropped their common mode to 0.64 V at ss_cold, where the comparator failed.
-Its R*C on the whole array is shared by every group at one level, so it is linear} 1860 260 0 0 0.2 0.2 {}
+T {NMOS carries the switch at VCM, 0.81 V at ss. 20 um, because its channel
+charge pulls both top plates down as it opens: 80 um left them 42 mV below
+VCM at ss_cold and the 2 mV decision took 1.9 ns. Its R*C on the whole array
+is shared by every group at one level, so it delays the sample and is linear} 1860 260 0 0 0.2 0.2 {}
 T {small PMOS, weak at VCM, keeps the switch on at high VCM} 1860 290 0 0 0.2 0.2 {}

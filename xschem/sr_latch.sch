@@ -11,28 +11,28 @@ C {devices/opin.sym} -280 -260 0 0 {name=p4 lab=QB}
 C {devices/iopin.sym} -360 -220 0 0 {name=p5 lab=VDDA}
 C {devices/iopin.sym} -360 -190 0 0 {name=p6 lab=VSS}
 T {S = NOT SB, R = NOT RB} -160 -330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -140 -200 0 0 {name=MPS L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -140 -200 0 0 {name=MPS L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 -230 0 0 {name=l1 lab=S}
 C {devices/lab_pin.sym} -160 -200 0 0 {name=l2 lab=SB}
 C {devices/lab_pin.sym} -120 -170 0 0 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} -120 -200 0 0 {name=l4 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -80 0 0 {name=MNS L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -140 -80 0 0 {name=MNS L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -120 -110 0 0 {name=l5 lab=S}
 C {devices/lab_pin.sym} -160 -80 0 0 {name=l6 lab=SB}
 C {devices/lab_pin.sym} -120 -50 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -120 -80 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MPR L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l9 lab=R}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=RB}
 C {devices/lab_pin.sym} 20 -170 0 0 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MNR L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MNR L=0.15 W=1.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -110 0 0 {name=l13 lab=R}
 C {devices/lab_pin.sym} -20 -80 0 0 {name=l14 lab=RB}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 20 -80 0 0 {name=l16 lab=VSS}
 T {Inverters give OUTP and OUTN the same load whatever\nthe stored decision. A NAND input loads its comparator\noutput by the other input's state, which left 0.8 mV\nof hysteresis in the threshold.} -160 20 0 0 0.2 0.2 {}
-T {1.0 / 0.5 for a small, fast load on the comparator} -160 110 0 0 0.2 0.2 {}
+T {3 / 1.5: the loser falls slowly through the threshold, and 1 / 0.5 took 0.4 ns to S at ss_cold} -160 110 0 0 0.2 0.2 {}
 T {Q = NOR(R, QB), QB = NOR(S, Q)} 240 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 -260 0 0 {name=MPQ1 L=0.15 W=3.0 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -290 0 0 {name=l17 lab=PQ}
@@ -75,22 +75,3 @@ C {devices/lab_pin.sym} 540 -40 0 0 {name=l46 lab=Q}
 C {devices/lab_pin.sym} 580 -10 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 580 -40 0 0 {name=l48 lab=VSS}
 T {PMOS 3 for the series pull-up of a rising DECISION\ninto the SAR logic's buffer and its wire} 240 60 0 0 0.2 0.2 {}
-T {wire loads} 700 -270 0 0 0.3 0.3 {}
-C {devices/capa.sym} 700 -200 0 0 {name=Cw_s m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 -230 0 0 {name=l49 lab=S}
-C {devices/lab_pin.sym} 700 -170 0 0 {name=l50 lab=VSS}
-C {devices/capa.sym} 780 -200 0 0 {name=Cw_r m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 780 -230 0 0 {name=l51 lab=R}
-C {devices/lab_pin.sym} 780 -170 0 0 {name=l52 lab=VSS}
-C {devices/capa.sym} 700 -60 0 0 {name=Cw_q m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 -90 0 0 {name=l53 lab=Q}
-C {devices/lab_pin.sym} 700 -30 0 0 {name=l54 lab=VSS}
-C {devices/capa.sym} 780 -60 0 0 {name=Cw_qb m=1 value=1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 780 -90 0 0 {name=l55 lab=QB}
-C {devices/lab_pin.sym} 780 -30 0 0 {name=l56 lab=VSS}
-C {devices/capa.sym} 860 -200 0 0 {name=Cw_pq m=1 value=0.3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 860 -230 0 0 {name=l57 lab=PQ}
-C {devices/lab_pin.sym} 860 -170 0 0 {name=l58 lab=VSS}
-C {devices/capa.sym} 860 -60 0 0 {name=Cw_pqb m=1 value=0.3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 860 -90 0 0 {name=l59 lab=PQB}
-C {devices/lab_pin.sym} 860 -30 0 0 {name=l60 lab=VSS}

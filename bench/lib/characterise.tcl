@@ -17,11 +17,9 @@ proc ::characterise::comparator {folder header netlist vdd} {
         set sigma [comparator::noise_sigma $density [comparator::integration_time $handle]]
 
         # OFFSET AND TRIM STEP
-        # The step comes from code +15 on the 100 ps limit of the trim reader, which moves
-        # that threshold by about 0.5 mV and the step by 0.6 %.
         set offset [comparator::offset $handle -0.048 0.048 11]
         comparator::set_code $handle 15
-        set offset_high [comparator::offset $handle -0.128 0.128 11 $comparator::search_step]
+        set offset_high [comparator::offset $handle -0.128 0.128 11]
         comparator::set_code $handle 0
 
         # DELAY AGAINST INPUT

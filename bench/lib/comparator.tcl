@@ -1,4 +1,4 @@
-# The comparator group in one ngspice session: trim code, input and noise set by alter.
+# The comparator group on the converter's front end in one ngspice session and one transient.
 
 source [file join [file dirname [info script]] session.tcl]
 source [file join [file dirname [info script]] measure.tcl]
@@ -6,102 +6,281 @@ source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval ::comparator {
     variable period 8e-9
-    variable first_fall 4e-9
-    variable time_step 20p
-    variable search_step 100p
+    variable conversion 80e-9
+    variable track_cycles 2
+    variable slots 8                ;# decisions a conversion
+    variable level_at 2e-9          ;# trial level applied after CLK rises
+    variable trim_at 1e-9
+    variable edge 0.1e-9
+    variable read_at 7.9e-9         ;# DECISION read just before the capturing edge
+    variable max_step 25p
+    variable stop_time 100e-6
     variable bench [file normalize [file join [file dirname [info script]] .. comparator_session.sp]]
     variable noise_bench [file normalize [file join [file dirname [info script]] .. comparator_noise.sp]]
+    variable state
+    variable sessions 0
 }
 
-proc ::comparator::open {folder header netlist vdd} {
+# SESSION
+# The transient starts at the first decision and stops after each group of decisions, so
+# every decision follows the one before it from a single operating point.
+proc ::comparator::open {folder header netlist vdd {step ""}} {
     variable bench
+    variable max_step
     foreach file [list $header $netlist $bench] {
         if {![file readable $file]} {
             error "cannot read $file"
         }
     }
+    if {$step eq ""} {
+        set step $max_step
+    }
     set deck [file join $folder comparator_session.sp]
     deck::write $deck "comparator group" [list ".include [list $header]" ".include [list $netlist]" ".include [list $bench]"]
     set session [session::open $deck [file join $folder comparator_session.log]]
-    return [dict create session $session vdd $vdd folder $folder]
+    return [attach $session $vdd $folder $step]
+}
+
+# A handle on an open session, at the operating point with trim code 0 and no noise
+proc ::comparator::attach {session vdd folder step} {
+    variable state
+    variable sessions
+    set id [incr sessions]
+    array set state [list \
+        $id,slot 0 \
+        $id,until 0 \
+        $id,level 0 \
+        $id,bits {0 0 0 0 0} \
+        $id,next_bits {0 0 0 0 0} \
+        $id,sigma 0 \
+        $id,random [seed]]
+    return [dict create session $session vdd $vdd folder $folder id $id step $step]
 }
 
 proc ::comparator::close {handle} {
+    variable state
     session::close [dict get $handle session]
+    array unset state [dict get $handle id],*
 }
 
-# Two's complement, TRIM4 the sign
+# SIGNOFF_SEED, or 1 when it is unset or empty
+proc ::comparator::seed {} {
+    set seed 1
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    if {![string is integer -strict $seed] || $seed < 0} {
+        error "seed '$seed' is not a whole number"
+    }
+    return [expr {$seed % 281474976710656}]
+}
+
+# Two's complement, TRIM4 the sign. The code takes effect from the next decision.
 proc ::comparator::set_code {handle code} {
-    set vdd [dict get $handle vdd]
-    foreach bit {4 3 2 1 0} value [deck::trim_bits $code] {
-        session::command [dict get $handle session] "alter vtrim$bit dc=[expr {$value ? $vdd : 0}]"
-    }
+    variable state
+    set state([dict get $handle id],next_bits) [deck::trim_bits $code]
 }
 
-# The noise source draws 1 mV rms, so the gain is sigma in mV.
+# Standard deviation in volts of the Gaussian draw added to every later decision's level
 proc ::comparator::set_noise {handle sigma} {
-    session::command [dict get $handle session] "alter enoise gain=[expr {$sigma / 1e-3}]"
+    variable state
+    if {![string is double -strict $sigma] || $sigma < 0} {
+        error "noise sigma '$sigma' is not a number of volts"
+    }
+    set state([dict get $handle id],sigma) $sigma
 }
 
-# One decision for each input level in volts, read from DECISION just before the rising edge
-# that ends its comparison. Each level is applied 2 ns into the reset before its decision,
-# 1 ns after the noise source steps, since two steps at one instant stall the time step.
-proc ::comparator::decisions {handle inputs {time_step ""}} {
+# RANDOM DRAWS
+# drand48's generator, kept for each session so that a run repeats with its seed
+proc ::comparator::uniform {id} {
+    variable state
+    set state($id,random) [expr {(25214903917 * $state($id,random) + 11) % 281474976710656}]
+    return [expr {($state($id,random) + 0.5) / 281474976710656.0}]
+}
+
+proc ::comparator::gauss {id} {
+    set radius [expr {sqrt(-2.0 * log([uniform $id]))}]
+    return [expr {$radius * cos(6.283185307179586 * [uniform $id])}]
+}
+
+# SCHEDULE
+# Slot k is decision k mod 8 of conversion k / 8. Its cycle starts at CLK rising; CLKC rises
+# 4 ns later.
+proc ::comparator::slot_begin {slot} {
     variable period
-    variable first_fall
-    if {$time_step eq ""} {
-        set time_step $::comparator::time_step
+    variable conversion
+    variable track_cycles
+    variable slots
+    return [expr {$conversion * ($slot / $slots) + $period * ($track_cycles + $slot % $slots)}]
+}
+
+proc ::comparator::first_of_conversion {slot} {
+    variable slots
+    return [expr {$slot % $slots == 0}]
+}
+
+proc ::comparator::next_slot {handle} {
+    variable state
+    return $state([dict get $handle id],slot)
+}
+
+proc ::comparator::instant {seconds} {
+    return [format %.4fn [expr {$seconds * 1e9}]]
+}
+
+# PWL points from the instant where the transient stands, for VVD and for each trim bit that
+# changes. Older points are left out, because ngspice drops a long alter line without a word.
+proc ::comparator::schedule {handle levels} {
+    variable state
+    variable conversion
+    variable level_at
+    variable trim_at
+    variable edge
+    variable slots
+    set id [dict get $handle id]
+    set commands {}
+
+    set slot $state($id,slot)
+    set begin [slot_begin $slot]
+    set until $state($id,until)
+    foreach bit {4 3 2 1 0} old $state($id,bits) new $state($id,next_bits) {
+        if {$slot == 0} {
+            lappend commands "alter @vtrim$bit\[pwl\] = \[ 0 $new 1 $new \]"
+        } elseif {$old != $new} {
+            set switch [expr {$begin + $trim_at}]
+            lappend commands "alter @vtrim$bit\[pwl\] = \[ [instant $until] $old [instant $switch] $old [instant [expr {$switch + $edge}]] $new \]"
+        }
     }
+    set state($id,bits) $state($id,next_bits)
+
+    set previous $state($id,level)
+    set points [list [instant $until] $previous]
+    foreach level $levels {
+        set begin [slot_begin $slot]
+        if {[first_of_conversion $slot]} {
+            set clear [expr {$conversion * ($slot / $slots) + $level_at}]
+            lappend points [instant $clear] $previous [instant [expr {$clear + $edge}]] 0
+            set previous 0
+        }
+        set change [expr {$begin + $level_at}]
+        lappend points [instant $change] $previous [instant [expr {$change + $edge}]] [format %.6e $level]
+        set previous $level
+        incr slot
+    }
+    lappend commands "alter @vvd\[pwl\] = \[ [join $points] \]"
+    return $commands
+}
+
+# DECISIONS
+# One decision for each input level in volts, in consecutive slots from the next one, each
+# with its noise draw. Returns the decisions read from DECISION before each capturing edge.
+# The transient stops at the end of every conversion to keep the alter lines short.
+proc ::comparator::decide {handle inputs} {
+    variable state
+    variable slots
+    variable read_at
+    variable stop_time
     if {![llength $inputs]} {
         error "no input levels to decide"
     }
-    set points {}
-    set previous [lindex $inputs 0]
-    set index 0
-    foreach level $inputs {
-        if {![string is double -strict $level]} {
-            error "input level '$level' is not a number"
-        }
-        set change [expr {$index * $period + 2e-9}]
-        lappend points $change $previous [expr {$change + 0.1e-9}] $level
-        set previous $level
-        incr index
-    }
+    set id [dict get $handle id]
     set session [dict get $handle session]
-    session::command $session "alter @vvd\[pwl\] = \[ 0 [lindex $inputs 0] [join $points] \]"
-    set stop [expr {$first_fall + [llength $inputs] * $period}]
-    session::command $session "tran $time_step $stop"
-    set table [file join [dict get $handle folder] decisions.txt]
-    file delete $table
-    session::command $session "wrdata $table v(decision)"
-    set rows [measure::read_table $table 2]
-    set offset [expr {$period - 0.1e-9}]
-    return [measure::decisions $rows 0 $period [llength $inputs] $offset [dict get $handle vdd]]
+    set vdd [dict get $handle vdd]
+    set result {}
+    set index 0
+    while {$index < [llength $inputs]} {
+        set room [expr {$slots - $state($id,slot) % $slots}]
+        set group [lrange $inputs $index [expr {$index + $room - 1}]]
+        set levels {}
+        foreach level $group {
+            if {![string is double -strict $level]} {
+                error "input level '$level' is not a number"
+            }
+            lappend levels [expr {$level + $state($id,sigma) * [gauss $id]}]
+        }
+        foreach command [schedule $handle $levels] {
+            session::command $session $command
+        }
+
+        set first $state($id,slot)
+        set last [expr {$first + [llength $levels] - 1}]
+        set until [expr {[slot_begin $last] + $read_at}]
+        if {$until > $stop_time} {
+            error "the session has run past its stop time of $stop_time s"
+        }
+        session::command $session "stop when time = [instant $until]"
+        if {$first == 0} {
+            session::command $session "tran 20p [instant $stop_time] 0 [dict get $handle step]"
+        } else {
+            session::command $session "resume"
+        }
+        session::command $session "delete all"
+        set reached [session::value [session::command $session "let reached = time\[length(time) - 1\]\nprint reached"] reached]
+        if {$reached < $until - 1e-12} {
+            error "the transient stopped at $reached s, before the decision at $until s"
+        }
+
+        set commands {}
+        for {set slot $first} {$slot <= $last} {incr slot} {
+            lappend commands "meas tran decision$slot find v(decision) at=[instant [expr {[slot_begin $slot] + $read_at}]]"
+        }
+        set lines [session::command $session [join $commands \n]]
+        for {set slot $first} {$slot <= $last} {incr slot} {
+            lappend result [measure::sampled [session::value $lines decision$slot] $vdd]
+        }
+        set state($id,slot) [expr {$last + 1}]
+        set state($id,until) $until
+        set state($id,level) [lindex $levels end]
+        incr index [llength $group]
+    }
+    return $result
 }
 
-# Reader for the trim procedure: count decisions at a code with the inputs shorted. The first
-# decision after the operating point is dropped, because it can sit a few mV from the others.
-# The counts run on a 100 ps step limit, which moves the threshold by less than 0.1 mV and
-# halves the run time. The residual offset is measured on the 20 ps limit.
+# A decision that follows another one in the same conversion. The first slot of a conversion
+# follows the idle reset, so it decides the same level and is not read.
+proc ::comparator::decide_steady {handle level} {
+    if {[first_of_conversion [next_slot $handle]]} {
+        return [lindex [decide $handle [list $level $level]] 1]
+    }
+    return [decide $handle [list $level]]
+}
+
+# The first decision of the next conversion. The slots before it decide the same level.
+proc ::comparator::decide_first {handle level} {
+    variable slots
+    set slot [next_slot $handle]
+    set count [expr {($slots - $slot % $slots) % $slots + 1}]
+    return [lindex [decide $handle [lrepeat $count $level]] end]
+}
+
+# Reader for the trim procedure: count decisions at a code with the inputs shorted. Only the
+# first decision after the operating point is dropped.
 proc ::comparator::reader {handle code count} {
-    variable search_step
     if {![string is integer -strict $count] || $count < 1} {
         error "cannot read '$count' decisions"
     }
     set_code $handle $code
-    return [lrange [decisions $handle [lrepeat [expr {$count + 1}] 0] $search_step] 1 end]
+    if {[next_slot $handle] == 0} {
+        return [lrange [decide $handle [lrepeat [expr {$count + 1}] 0]] 1 end]
+    }
+    return [decide $handle [lrepeat $count 0]]
 }
 
-# Input at which a decision after a 0 changes from 0 to 1, by bisection. Each step decides
-# 8 mV below its level first, so that the decision read follows a 0 as in comparator_offset.
-proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12} {time_step ""}} {
-    if {[decide_after_low $handle $low $time_step] != 0 || [decide_after_low $handle $high $time_step] != 1} {
+# THRESHOLDS
+# Input at which the decision changes from 0 to 1, by bisection. Each step is one decision
+# that follows the step before it, read either in the middle of a conversion (steady) or as
+# its first decision (first).
+proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12} {kind steady}} {
+    if {$kind ni {steady first}} {
+        error "unknown decision '$kind', expected steady or first"
+    }
+    if {[decide_$kind $handle $low] != 0 || [decide_$kind $handle $high] != 1} {
         return -code error -errorcode {COMPARATOR RANGE} \
             "the offset lies outside [expr {$low * 1e3}] to [expr {$high * 1e3}] mV"
     }
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
-        if {[decide_after_low $handle $middle $time_step]} {
+        if {[decide_$kind $handle $middle]} {
             set high $middle
         } else {
             set low $middle
@@ -111,8 +290,8 @@ proc ::comparator::offset {handle {low -0.064} {high 0.064} {steps 12} {time_ste
 }
 
 # Offset left after trim. It lies within a few mV of zero, so the bisection starts at
-# +-8 mV with 9 steps, which ends on the same 0.031 mV grid as +-64 mV with 12 steps and
-# gives the same threshold three decisions sooner. An offset outside falls back to +-64 mV.
+# +-8 mV with 9 steps, which ends on the same 0.031 mV grid as +-64 mV with 12 steps.
+# An offset outside falls back to +-64 mV.
 proc ::comparator::residual {handle} {
     try {
         return [offset $handle -0.008 0.008 9]
@@ -121,10 +300,7 @@ proc ::comparator::residual {handle} {
     }
 }
 
-proc ::comparator::decide_after_low {handle level {time_step ""}} {
-    return [lindex [decisions $handle [list [expr {$level - 8e-3}] $level] $time_step] 1]
-}
-
+# NOISE
 # .noise estimate of the input-referred white noise density at the start of a decision,
 # on nominal devices, in V/sqrt(Hz) at 158 MHz
 proc ::comparator::noise_density {folder header netlist} {
@@ -144,7 +320,7 @@ proc ::comparator::noise_density {folder header netlist} {
         ".include [list $noise_bench]" \
         ".control" \
         "op" \
-        "noise v(outn,outp) vvd dec 2 50meg 200meg" \
+        "noise v(xgroup.outn,xgroup.outp) vvd dec 2 50meg 200meg" \
         "setplot noise1" \
         "let noise_density = inoise_spectrum\[1\]" \
         "echo noise_density = \$&noise_density" \
@@ -161,9 +337,10 @@ proc ::comparator::noise_density {folder header netlist} {
 # and the latch takes over, in one decision with shorted inputs
 proc ::comparator::integration_time {handle} {
     set vdd [dict get $handle vdd]
-    set session [dict get $handle session]
-    decisions $handle {0}
-    set lines [session::command $session "meas tran integration trig v(clkc) val=[expr {$vdd / 2}] rise=1 targ v(outp) val=[expr {0.75 * $vdd}] fall=1"]
+    set begin [slot_begin [next_slot $handle]]
+    decide $handle {0}
+    set lines [session::command [dict get $handle session] \
+        "meas tran integration trig v(clkc) val=[expr {$vdd / 2}] rise=1 td=[instant $begin] targ v(xgroup.outp) val=[expr {0.75 * $vdd}] fall=1 td=[instant $begin]"]
     set time [session::value $lines integration]
     if {$time <= 0 || $time > 2e-9} {
         error "the integration time of $time s is not plausible"
@@ -176,6 +353,7 @@ proc ::comparator::noise_sigma {density time} {
     return [expr {$density * sqrt(1.0 / (2.0 * $time))}]
 }
 
+# DELAYS
 # Decision delay against input. The caller orders the inputs so that each decision differs
 # from the one before, and DECISION changes in every cycle after the first. Returns
 # {input delay} pairs for those cycles, the delay from CLKC rising to DECISION crossing half
@@ -184,14 +362,19 @@ proc ::comparator::delays {handle inputs} {
     variable period
     set vdd [dict get $handle vdd]
     set session [dict get $handle session]
-    decisions $handle $inputs
+    set first [next_slot $handle]
+    set begins {}
+    foreach level $inputs {
+        lappend begins [slot_begin [expr {$first + [llength $begins]}]]
+    }
+    decide $handle $inputs
     set table [file join [dict get $handle folder] delays.txt]
     file delete $table
     session::command $session "wrdata $table v(clk) v(clkc) v(decision)"
     set rows [measure::read_table $table 6]
     set rows [lmap row $rows {list [lindex $row 0] [lindex $row 1] [lindex $row 3] [lindex $row 5]}]
 
-    set delays [measure::decision_delays $rows 0 $period [llength $inputs] [expr {$vdd / 2}] 2 3]
+    set delays [measure::cycle_delays $rows $begins $period [expr {$vdd / 2}] 2 3]
     set result {}
     foreach level [lrange $inputs 1 end] delay [lrange $delays 1 end] {
         if {$delay eq ""} {
@@ -200,19 +383,26 @@ proc ::comparator::delays {handle inputs} {
         lappend result [list $level $delay]
     }
 
-    # CLK falls at first_fall in every cycle
-    set clock_falls [lmap crossing [measure::crossings $rows [expr {$vdd / 2}] 1] {
-        if {[lindex $crossing 1]} continue
-        lindex $crossing 0
-    }]
-    set clkc_rises [lmap crossing [measure::crossings $rows [expr {$vdd / 2}] 2] {
-        if {![lindex $crossing 1]} continue
-        lindex $crossing 0
-    }]
-    if {![llength $clock_falls] || ![llength $clkc_rises]} {
+    # CLK falls 4 ns into the cycle
+    set clock_delay ""
+    set start [lindex $begins 0]
+    foreach crossing [measure::crossings $rows [expr {$vdd / 2}] 1] {
+        lassign $crossing time rising
+        if {!$rising && $time > $start} {
+            set fall $time
+            break
+        }
+    }
+    foreach crossing [measure::crossings $rows [expr {$vdd / 2}] 2] {
+        lassign $crossing time rising
+        if {$rising && [info exists fall] && $time > $fall} {
+            set clock_delay [expr {$time - $fall}]
+            break
+        }
+    }
+    if {$clock_delay eq ""} {
         error "no CLK fall or CLKC rise in the delay run"
     }
-    set clock_delay [expr {[lindex $clkc_rises 0] - [lindex $clock_falls 0]}]
     if {$clock_delay <= 0 || $clock_delay > 1e-9} {
         error "CLK to CLKC delay of $clock_delay s is not plausible"
     }

@@ -73,6 +73,16 @@ proc ::measure::level {volts supply} {
     error "level $volts V is neither 0 nor 1 at a supply of $supply V"
 }
 
+# DECISION as the SAR logic samples it: its input bridge switches at half the supply, so a
+# decision still resolving at the capturing edge reads as the side it has reached.
+proc ::measure::sampled {volts supply} {
+    variable number
+    if {![regexp $number $volts] || ![regexp $number $supply] || $supply <= 0} {
+        error "cannot sample '$volts' V at a supply of '$supply' V"
+    }
+    return [expr {$volts > $supply / 2.0}]
+}
+
 # Decisions latched in each cycle, read at the given offset into the cycle.
 proc ::measure::decisions {rows start period count offset supply {column 1}} {
     set result {}
@@ -139,11 +149,19 @@ proc ::measure::crossings {rows level {column 1}} {
 # first change of the target column after it in the same cycle. A cycle whose target does
 # not change gives an empty delay, and a cycle with no trigger is an error.
 proc ::measure::decision_delays {rows start period count level trigger target} {
+    set begins {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend begins [expr {$start + $index * $period}]
+    }
+    return [cycle_delays $rows $begins $period $level $trigger $target]
+}
+
+# The same for cycles that start at the given times, each one period long
+proc ::measure::cycle_delays {rows begins period level trigger target} {
     set triggers [crossings $rows $level $trigger]
     set changes [crossings $rows $level $target]
     set delays {}
-    for {set index 0} {$index < $count} {incr index} {
-        set begin [expr {$start + $index * $period}]
+    foreach begin $begins {
         set end [expr {$begin + $period}]
         set edge ""
         foreach crossing $triggers {
@@ -154,7 +172,7 @@ proc ::measure::decision_delays {rows start period count level trigger target} {
             }
         }
         if {$edge eq ""} {
-            error "no rising trigger in cycle $index ([expr {$begin * 1e9}] to [expr {$end * 1e9}] ns)"
+            error "no rising trigger in the cycle from [expr {$begin * 1e9}] to [expr {$end * 1e9}] ns"
         }
         set delay ""
         foreach crossing $changes {

@@ -5,8 +5,9 @@ source [file join [file dirname [info script]] .. .. trim trim.tcl]
 
 namespace eval ::trimming {}
 
-# Opens the session, adds the estimated noise scaled by noise_scale, and leaves the
-# chosen code set with the noise taken out again. The session stays open for the caller.
+# Opens the session, adds the estimated noise scaled by noise_scale to every decision, and
+# leaves the chosen code set with the noise taken out again. The session stays open for the
+# caller, whose residual then runs on the same transient and time step as the counts.
 proc ::trimming::run {folder header netlist vdd {noise_scale 1.0}} {
     set density [comparator::noise_density $folder $header $netlist]
     set handle [comparator::open $folder $header $netlist $vdd]

@@ -82,10 +82,11 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, read
 |---|---|
 | `make sim` | netlists the cells, builds the logic library, and converts the eight DC inputs on the whole converter at typical, printing each code |
 | `make check` | builds everything from source, runs the pytest tests, then `signoff run` on every configuration in signoff/, side by side (the CI test command) |
-| `make layout` | runs the Magic scripts of the comparator, trim array and CLK1 generator into build/layout |
+| `make layout` | runs the Magic scripts of the comparator, trim array, CLK1 generator and SR latch, and then the group's, which places and wires them, into build/layout |
 | `make model` | builds the real-number model and its testbench with Verilator into build/model |
 | `make plots` | writes the layout pictures and the datasheet's curves in doc/, the curves from the results of a whole `signoff run signoff/mayarc.toml` in build/signoff (needs matplotlib) |
 | `make sampler-rc CORNER=ss_cold` | the sampler's worst tracking time constant over the input range, outside CI |
+| `make trim-converter` | the production trim through the transistor converter at typical, reading DATA[7] with shorted inputs, and the converter's offset at the code it chose, outside CI (about an hour of CPU) |
 | `make sndr-transistor` | 64 conversions of a sine near Nyquist on the transistor converter at typical, beside the model on the same input and seed, outside CI (about 30 CPU-minutes) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (design notes, Crossings) |
 
@@ -98,8 +99,8 @@ A whole `make check` took 47 minutes (2802 s) on 8 cores in the CI run of commit
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol each |
-| layout/ | Magic scripts that draw the comparator, trim array and CLK1 generator |
-| netlist/ | mayarc_core.spice, the hand-written core above the leaf cells, and the estimated routes between the drawn cells |
+| layout/ | Magic scripts that draw the comparator, trim array, CLK1 generator and SR latch, and the script that places and wires them as one group |
+| netlist/ | mayarc_core.spice, the hand-written core above the leaf cells and the drawn comparator group |
 | rtl/ | the SAR logic |
 | model/ | the real-number SystemVerilog model of the converter around the SAR logic |
 | flow/ | the OpenROAD flow settings and constraints of the SAR logic |
