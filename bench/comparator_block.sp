@@ -31,7 +31,7 @@ XCMP CLKC CLK1 INP INN OUTP OUTN VDDA VSS comparator
 XCK1 CLKC CLK1 VDDA VSS clk1_gen
 XTRIM TRIM0 TRIM0 TRIM0 TRIM0 TRIM0 OUTP OUTN VDDA VSS trim_array
 * The SR latch's input inverters as its schematic draws them, with the latch's gates on their
-* outputs (a 3 um PMOS and a 1 um NMOS, about 5 fF), since the latch is not drawn
+* outputs (a 3 um PMOS and a 1 um NMOS, about 5 fF), since this cell's configuration holds no latch
 XMPS S OUTN VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMNS S OUTN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMPR R OUTP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1

@@ -15,8 +15,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {rst_n decis
 set_load 0.007 [all_outputs]
 
 # DECISION
-# CLK falls at 4.0 ns and the comparator clock rises about 0.2 ns later. The
-# extracted comparator's slowest decision (2 mV, ss_hot) takes 1.48 ns.
+# CLK falls at 4.0 ns and the comparator clock rises about 0.2 ns later. A
+# decision at 2 mV may take the comparator's limit of 1.5 ns.
 set_input_delay -clock clk -max 5.7 [get_ports decision]
 set_input_delay -clock clk -min 4.5 [get_ports decision]    ;# large input at the fast corner
 
