@@ -3,17 +3,18 @@ Mayarc datasheet
 
 Mayarc is an 8-bit, 12.5 MS/s differential successive-approximation ADC hard macro on SKY130 (sky130A), for the column readout of an image sensor. The input is sampled on the bottom plates of two binary cap_mim_m3_1 arrays, and a parallel-path StrongARM comparator decides one bit in each of eight clock cycles. Five extra input branches on the comparator's integration nodes speed up the decision and are shut off after it by a pulse clock, CLK1, from a current-starved inverter delay. A 5-bit capacitive trim array on the same nodes, set from pins, cancels the comparator's offset, and a Tcl procedure finds its setting on the test floor.
 
-We give every figure with the run that made it and its source: the extracted layout of the comparator, trim array and CLK1 generator with the other cells as schematics ("extracted"), the real-number model with its parameters from those simulations ("model"), or the stock OpenROAD flow ("flow"). Unless a row says otherwise, figures come from ``signoff run signoff/mayarc.toml`` in the CI run of commit dfbc115.
+We give every figure with the run that made it and its source: the extracted layout of the comparator group (comparator, CLK1 generator, trim array and SR latch with the routes between them) with the sampler, DAC and clock generator as schematics ("extracted"), the real-number model with its parameters from those simulations ("model"), or the stock OpenROAD flow ("flow"). Unless a row says otherwise, figures come from ``signoff run signoff/mayarc.toml`` in ``.ci/run`` of commit 40cdf91 on a clean clone. The comparator rows are simulated on the converter's own floating top plates, precharged and released by the sampler and clock generator, with the trial level on the bottom plates and the core's loads on CLKC and DECISION.
 
 Features
 --------
 
 - 8 bits at 12.5 MS/s from a 125 MHz clock, ten cycles a conversion
 - ±1 V differential full scale around VDDA/2, bottom-plate sampling
-- comparator decision at 2 mV within 1.48 ns at the worst corner (extracted)
-- offset trimmed to within 2 mV by a 5-bit code, ±30.5 mV of range at the worst corner (extracted)
+- comparator decision at 2 mV within 1.46 ns at the worst corner, on the converter's floating top plates (extracted)
+- offset trim by a 5-bit code over ±31.5 mV at the worst corner (extracted)
+- residual offset after trim up to 2.328 mV at ss_hot, which misses the limit of 2 mV (extracted, open in signoff/pending)
 - SNDR of 49.2 dB near Nyquist at the worst corner and sample (model)
-- 196.5 µA from VDDA and the references at 12.5 MS/s and typical (transistors)
+- 204.3 µA from VDDA and the references at 12.5 MS/s and typical (transistors)
 
 Block diagram
 -------------
@@ -124,7 +125,7 @@ Every output of the placed SAR logic settles within 1.5 ns of the rising edge of
 Electrical characteristics
 --------------------------
 
-Limits are the specification's. The margin is taken against the limit. Stretch rows gate nothing.
+Limits are the specification's. The margin is taken against the limit. Stretch rows gate nothing. The comparator's offset, the trim range and the residual offset are referred to the converter's differential input, the trial level on the bottom plates. At the comparator's own inputs, the top plates, the same thresholds are smaller by the plates' attenuation.
 
 .. list-table::
    :header-rows: 1
@@ -140,111 +141,127 @@ Limits are the specification's. The margin is taken against the limit. Stretch r
      - Source
    * - Comparator delay at 2 mV, CLKC to DECISION, worse sign, trim codes -16, -1, 0, +15 (ns)
      - at most 1.5
-     - 0.921
-     - 1.460
-     - 1.480
-     - 0.764
-     - 1.3 %
+     - 0.889
+     - 1.459
+     - 1.389
+     - 0.706
+     - 2.7 %
      - extracted
    * - Same delay, stretch (ns)
      - at most 1.0
-     - 0.921
-     - 1.460
-     - 1.480
-     - 0.764
+     - 0.889
+     - 1.459
+     - 1.389
+     - 0.706
      - missed at ss
      - extracted
    * - Offset sigma at trim code 0, 1.62 V, 30 samples (mV)
      - at most 7
-     - 3.46
-     - 2.88
-     - 3.35
-     - 3.89
-     - 44 %
+     - 3.21
+     - 3.18
+     - 3.40
+     - 3.49
+     - 50 %
      - extracted
    * - Trim range, smaller of the offsets at codes +15 and -16 (mV)
      - at least 30
-     - 42.96
-     - 30.46
-     - 37.60
-     - 50.27
-     - 1.5 %
+     - 52.43
+     - 31.49
+     - 44.54
+     - 55.63
+     - 5.0 %
      - extracted
    * - Residual offset after the trim procedure, 1.62 V, largest of 20 samples (mV)
      - at most 2
-     - 1.922
-     - 1.297
-     - 1.859
-     - 1.922
-     - 3.9 %
+     - 2.078
+     - 1.641
+     - 2.328
+     - 1.734
+     - missed (signoff/pending)
      - extracted
    * - Residual offset with half the noise estimate, 1.62 V, largest of 5 samples (mV, own row)
      - at most 2
-     - 1.828
+     - 1.359
      -
      -
-     - 1.828
-     - 8.6 %
+     - 2.297
+     - missed (signoff/pending)
      - extracted
    * - Threshold shift with the previous decision on floating top plates (mV, own row)
      - at most 0.5
+     - 0.031
      - 0.094
-     - 0.094
-     - 0.188
-     - 0.094
-     - 62 %
+     - 0.125
+     - 0.063
+     - 75 %
+     - extracted
+   * - First decision after the idle reset against the steady threshold, codes -16, 0, +15 (mV, own row)
+     - at most 0.3
+     - 0.211
+     - 0.008
+     - 0.086
+     - 0.211
+     - 30 %
+     - extracted
+   * - Trim session's thresholds at codes -1, 0, +1 against half its 25 ps step (mV, own row)
+     - at most 0.05
+     - 0.031
+     -
+     -
+     -
+     - 37 %
      - extracted
    * - Peak kickback on the top plates, one decision at 2 mV, stretch (mV)
      - below 3.9
-     - 33.6
-     - 18.5
-     - 19.4
-     - 54.2
+     - 38.4
+     - 22.8
+     - 25.0
+     - 62.5
      - missed
      - extracted
    * - Eight DC inputs from -0.95 to +0.95 V after trim, largest code error (LSB)
      - at most 1
      - 1
      - 1
-     - 0
+     - 1
      - 1
      - 0
      - extracted
    * - Supply and reference current at 12.5 MS/s, SAR logic excluded (µA)
      - at most 280
-     - 196.5
+     - 204.3
      -
      -
      -
-     - 30 %
+     - 27 %
      - extracted
    * - SNDR at -0.5 dBFS, 6.21 MHz, 1024 points, lowest of 5 samples (dB)
      - at least 46
-     - 49.32
-     - 49.20
-     - 49.25
-     - 49.34
+     - 49.28
+     - 49.23
+     - 49.30
+     - 49.30
      - 3.2 dB
      - model
    * - Model against transistors, eight DC inputs, largest code difference (LSB)
      - at most 1
-     - 1
-     - 1
      - 0
+     - 1
+     - 1
      - 1
      - 0
      - model and extracted
 
-The transistor rows gave the same figures in the CI runs of commits 4ed564f, c3f7769 and dfbc115, and ``signoff run signoff/mayarc.toml --release`` on commit dfbc115 gave the same figures again. Every curve below and every per-corner figure not in the CI log comes from that release run. The SAR logic's rows are in the section SAR logic.
+Every curve below comes from the same run. Both residual offset rows fail and stand in signoff/pending. The residual after the trim procedure reaches 2.328 mV at ss_hot and 2.078 mV at tt, and 2.297 mV at ff_hot with half the noise estimate. The trim step at 1.62 V spreads by 1.41 from ss_cold (2.06 mV) to ss_hot (2.90 mV) on the floating top plates, and an unresolved search can keep a code up to about 0.8 of a step from balance (design notes, Trim window on the floating plates; signoff/pending). The SAR logic's rows are in the section SAR logic.
 
-Each DC input that reads one code off lies within 0.15 LSB of its transition. The comparator's input noise that the trim benches and the model use is a .noise estimate on the extracted comparator, integrated over the comparator's integration time (0.16 mV rms at ss_cold to 0.26 mV rms at ff_hot, at 1.62 V), and not a transient noise simulation.
+The DC inputs that read one code off lie within 0.15 LSB of their transition, except +950 mV at ss_cold, which reads 250 at 0.40 LSB from that code's transition. There the comparator's kick on the top plates, recovering through the DAC drivers, reads inputs near the top one high (signoff/pending, converter_gain). The comparator's input noise that the trim benches and the model use is a .noise estimate on the extracted group, integrated over the comparator's integration time (0.16 mV rms at ss_cold to 0.26 mV rms at ff_hot, at 1.62 V), and not a transient noise simulation.
 
 Curves
 ------
 
 .. figure:: plot_delay.png
 
-   Comparator decision delay, CLKC rising to DECISION, against the input beyond the threshold, worse of the two signs, on the extracted comparator at trim code 0 (model_sndr characterisation, sample 1 at each corner).
+   Comparator decision delay, CLKC rising to DECISION, against the input beyond the threshold, worse of the two signs, on the extracted group at trim code 0 (model_sndr characterisation, sample 1 at each corner).
 
 .. figure:: plot_offset.png
 
@@ -260,7 +277,7 @@ Curves
 
 .. figure:: plot_current.png
 
-   Average current of each supply and reference over seven conversions of the eight DC inputs at tt (adc_current, transistors with the extracted comparator). The split between the blocks on VDDA was not measured.
+   Average current of each supply and reference over seven conversions of the eight DC inputs at tt (adc_current, transistors with the extracted group). The split between the blocks on VDDA was not measured.
 
 Model against transistors
 -------------------------
@@ -287,13 +304,13 @@ The model leaves out the threshold's shift with the previous decision (history_s
      - -1 at every corner
      - model_agreement (model), adc_dc (transistors, its own search)
    * - Eight DC inputs, largest code difference
-     - 1 LSB (tt, ss_cold, ff_hot), 0 (ss_hot)
+     - 1 LSB (ss_cold, ss_hot, ff_hot), 0 (tt)
      -
-     - model_agreement, every corner; each difference is an input within 0.15 LSB of a transition (+678.6 mV, and -407.1 mV at ff_hot)
+     - model_agreement, every corner. The differences are +678.6 mV at ss_hot and ff_hot, 0.14 LSB from a transition, and +950 mV at ss_cold, 0.40 LSB from one, which the transistors read one high
    * - SNDR, 64 conversions of a -0.5 dBFS sine in bin 31 (6.05 MHz), tt
      - 49.15 dB
      - 48.82 dB
-     - ``make sndr-transistor`` (``signoff sim signoff/mayarc.toml sndr_transistor --corner tt``), sources of commit 73006df, extracted core, trim code -1 from the model's procedure
+     - ``make sndr-transistor`` (``signoff sim signoff/mayarc.toml sndr_transistor --corner tt``), sources of commit 73006df, before the group was drawn, trim code -1 from the model's procedure
    * - Largest spur of the same record
      - -56.98 dBc
      - -56.29 dBc
@@ -327,12 +344,12 @@ The procedure bisects the code range on majority votes of five decisions, then c
    * - TRIM USAGE
      - an unknown option or a bad value
 
-``trim::status`` returns ``unresolved`` when a comparator quieter than the trim step leaves both codes saturated after 256 decisions. The lower code is then kept, and its residual offset still lies within one step. The residual offset after the procedure at 1.62 V is at most 1.922 mV (residual_offset, 20 samples at each corner, extracted), and at most 1.828 mV with half the estimated noise added during the search.
+``trim::status`` returns ``unresolved`` when a comparator quieter than the trim step leaves both codes saturated after 256 decisions. The lower code is then kept, and its residual offset still lies within one step. The residual offset after the procedure at 1.62 V misses its limit of 2 mV. It reaches 2.328 mV at ss_hot (residual_offset, 20 samples at each corner, extracted), and 2.297 mV at ff_hot with half the estimated noise added during the search (5 samples at tt and ff_hot). Both rows stand in signoff/pending.
 
 SAR logic
 ---------
 
-The SAR logic (rtl/sar_logic.sv) runs through the kit's stock OpenROAD flow on sky130hd with bench/sar_flow.tcl and the settings in flow/config.mk. Both the flow and the timing see the constraints of flow/sar_logic.sdc: a clock of 8 ns, a 5 % derate (0.95 early, 1.05 late), every output settled within 1.5 ns of the rising edge at the clk pin into the load of a kit buffer and 5 fF of wire, and DECISION arriving 4.5 to 5.7 ns after the rising edge, from CLK falling at 4 ns, about 0.2 ns to CLKC and the extracted comparator's slowest decision at 2 mV (1.48 ns at ss_hot). The flow repairs at the slow and the fast corner together, and the routed block is then timed one corner at a time.
+The SAR logic (rtl/sar_logic.sv) runs through the kit's stock OpenROAD flow on sky130hd with bench/sar_flow.tcl and the settings in flow/config.mk. Both the flow and the timing see the constraints of flow/sar_logic.sdc: a clock of 8 ns, a 5 % derate (0.95 early, 1.05 late), every output settled within 1.5 ns of the rising edge at the clk pin into the load of a kit buffer and 5 fF of wire, and DECISION arriving 4.5 to 5.7 ns after the rising edge, from CLK falling at 4 ns, about 0.2 ns to CLKC and the comparator's delay limit of 1.5 ns at 2 mV, above the group's slowest decision of 1.459 ns (ss_cold). The flow repairs at the slow and the fast corner together, and the routed block is then timed one corner at a time.
 
 .. list-table::
    :header-rows: 1
@@ -365,35 +382,45 @@ Area
    * - Cell
      - Area (µm²)
      - Source
+   * - comparator_group
+     - 4,917.7 (bounding box of its four cells and their routes)
+     - drawn (layout/comparator_group.tcl)
    * - comparator
-     - 495.0
+     - 528.3
      - drawn (layout/comparator.tcl)
    * - trim_array
-     - 900.5
+     - 791.4
      - drawn (layout/trim_array.tcl)
    * - clk1_gen
      - 535.1
      - drawn (layout/clk1_gen.tcl)
+   * - sr_latch
+     - 56.8
+     - drawn (layout/sr_latch.tcl)
    * - sar_logic
      - 6,400 (80 × 80 µm block, 1,599 of cells)
      - flow (sar_flow)
-   * - sampler, cdac, clock_gen, sr_latch
+   * - sampler, cdac, clock_gen
      -
      - not drawn
 
+.. image:: layout_comparator_group.png
 .. image:: layout_comparator.png
 .. image:: layout_trim_array.png
 .. image:: layout_clk1_gen.png
+.. image:: layout_sr_latch.png
 
 Not verified
 ------------
 
 - The residual offset is trimmed and measured at the same corner at 1.62 V. A part trimmed at one supply or temperature and used at another (for example trimmed at 1.62 V and run at 1.98 V) was not simulated, and its offset can move by a good part of the trim step.
-- Every noise figure is a .noise estimate on the extracted comparator. ngspice has no periodic noise analysis, and its devices are silent in transient.
-- The sampler, the DAC with its drivers, the clock generator and the SR latch are schematics with estimated wire loads, and the routes between the drawn cells are estimates (netlist/comparator_wires.spice). Only the comparator, the trim array and the CLK1 generator are drawn and extracted, capacitance only.
+- Every noise figure is a .noise estimate on the extracted group. ngspice has no periodic noise analysis, and its devices are silent in transient.
+- The sampler, the DAC with its drivers and the clock generator are schematics with estimated wire loads. Only the comparator group is drawn and extracted, capacitance only.
 - In the transistor benches the SAR logic runs as RTL through d_cosim with every output 1.3 ns after the edge. The placed and routed netlist was not simulated, and its LVS was not run, because the flow's ``make lvs`` fails as installed.
-- The kickback on the top plates misses its stretch row at every corner (18.5 to 54.2 mV), and its recovery through the DAC drivers leaves 2 of 20 inputs a quarter LSB from a transition one code off at ff_hot and at ss_cold (signoff/pending, converter_gain).
+- The kickback on the top plates misses its stretch row at every corner (22.8 to 62.5 mV), and its recovery through the DAC drivers leaves 2 of 20 inputs a quarter LSB from a transition one code off at ff_hot and at ss_cold (hand runs, design notes, Codes one high on the negative half at ff_hot) and reads +950 mV, 0.40 LSB from a transition, one code high at ss_cold in adc_dc (signoff/pending, converter_gain).
 - The decision delay meets its stretch row of 1.0 ns only at tt and ff_hot.
+- The comparator cell's own delay row, CLKC to the instant when OUTP - OUTN reaches vdd/2 at 2 mV, fails at ss_hot with 1.166 ns against 1.1 ns (signoff/pending). The group's delay to DECISION meets the specification's 1.5 ns at every corner.
+- The residual offset after trim fails 2 mV at ss_hot and tt, and with half the noise estimate at ff_hot (signoff/pending). The comparator benches read DECISION of the group on the converter's front end. The production procedure through the transistor converter, reading DATA[7], runs only outside CI (``make trim-converter``), and this datasheet gives no figure from it.
 - Decisions that miss the capturing edge are modelled from the delay table extrapolated below 0.5 mV. No transistor bench drives the comparator into that region.
 - The supply current is given by supply at tt only. Its split between the blocks on VDDA was not measured.
-- The crossings of the ranges (ss at -40 °C with passives low, ff at 85 °C and 1.62 V, and the like) ran once outside CI with each block's shortest bench (design notes, Crossings), not with the whole converter or the model.
+- The crossings of the ranges (ss at -40 °C with passives low, ff at 85 °C and 1.62 V, and the like) ran once outside CI with each block's shortest bench, before the comparator group was drawn whole (design notes, Crossings), and not with the whole converter or the model. They have not been run on the current group.

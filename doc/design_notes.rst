@@ -106,10 +106,10 @@ Branches inverting a small decision
    With a CLK1 pulse of 1.5 ns at ss_cold the comparator decided 0 for +1.5 to +3 mV and 1 for -1 to 0 mV (hand runs deciding alternating levels, schematic). While CLK1 is high the branches on the output that is falling faster leave saturation and carry less current than those on the other output, which then overtakes it, so the branches must stop once the outputs have integrated. A pulse of about 1.0 ns at ss_cold gave a monotonic decision at every corner, and a shorter one starved the integration (2.5 ns at 0.92 ns with the old footers). The bias resistor is now 165 kΩ instead of 300 kΩ, and the CLK1 driver's PMOS 6 µm instead of 3 µm, because a slow CLK1 edge into the wider footers started the branches late (0.1 ns of delay at ss_cold). CLK1 lasts 0.67 ns at ff_hot and 1.16 ns at ss_cold (clk1_gen_block, extracted), inside the cell's own row of 0.6 to 1.6 ns.
 
 Delay on the converter's top plates
-   On the floating plates and with the core's loads the 2 mV decision took 1.52 ns at ss_cold on the extracted group before the CLK1 driver was widened (comparator_delay), over the 1.5 ns limit. The winning output still dips to 0.55 V while CLK1 is high, below the SR latch's input threshold, and DECISION rises only once the winner recovers, while its falling edge follows the dip itself. Hand runs with the schematic comparator and estimated wiring tried each size in turn: footers of 0.84, 1.2, 1.4 and 1.68 µm, tails of 0.42 to 1.68 µm, latch PMOS of 8 to 20 µm and a low-threshold latch PMOS, SR latch inputs from 1/0.5 to 4/2 µm and with low-threshold NMOS, a second tail switched on as CLK1 ends, and bias resistors of 130 to 300 kΩ. Every change that sped the decision by more than 0.1 ns widened the trim step's spread (next note). The design keeps footers of 1.2 µm, SR latch inputs of 3/1.5 µm and the CLK1 changes above.
+   On the floating plates and with the core's loads the 2 mV decision took 1.52 ns at ss_cold on the extracted group before the CLK1 driver was widened (comparator_delay), over the 1.5 ns limit. The winning output still dips to 0.55 V while CLK1 is high, below the SR latch's input threshold, and DECISION rises only once the winner recovers, while its falling edge follows the dip itself. Hand runs with the schematic comparator and estimated wiring tried each size in turn: footers of 0.84, 1.2, 1.4 and 1.68 µm, tails of 0.42 to 1.68 µm, latch PMOS of 8 to 20 µm and a low-threshold latch PMOS, SR latch inputs from 1/0.5 to 4/2 µm and with low-threshold NMOS, a second tail switched on as CLK1 ends, and bias resistors of 130 to 300 kΩ. Every change that sped the decision by more than 0.1 ns widened the trim step's spread (next note). The design keeps footers of 1.2 µm, SR latch inputs of 3/1.5 µm and the CLK1 changes above, which give 1.459 ns at ss_cold and 1.389 ns at ss_hot (comparator_delay in the CI run of commit 40cdf91, extracted).
 
 Trim window on the floating plates
-   The window of the earlier note needs the trim step at 1.62 V to spread by no more than about 1.17 from ss_cold to the largest corner: the range of 30 mV needs about 2.0 mV at ss_cold, and an unresolved search leaves up to about 0.85 of a step, so the residual of 2 mV needs at most about 2.3 mV elsewhere. On the floating plates the spread is 1.35 to 1.40 (trim_range: 2.085 mV at ss_cold and 2.909 mV at ss_hot, extracted), and the faster the comparator, the wider it grows (1.27 with the old 0.84 µm footers and 1.47 with a 0.84 µm tail, hand runs). The step follows I/gm of the input devices, which rises with temperature, and every trim unit that a MOS gate can make (nfet, low-threshold nfet, pfet) gains capacitance with temperature too. Low-threshold units narrowed the spread from 1.31 to 1.28, and the extracted group's wiring on OUTP and OUTN (24.7 fF each) no longer has the 15 fF of trim wiring of the old array. The range is kept, and the residual offset stays open in signoff/pending.
+   The window of the earlier note needs the trim step at 1.62 V to spread by no more than about 1.25 from ss_cold to the largest corner: the range of 30 mV needs about 2.0 mV at ss_cold, and an unresolved search leaves up to about 0.8 of a step, so the residual of 2 mV needs at most about 2.5 mV elsewhere. On the floating plates the spread is 1.41 (trim_range in the CI run of commit 40cdf91: 2.061 mV at ss_cold and 2.897 mV at ss_hot, extracted), and the faster the comparator, the wider it grows (1.27 with the old 0.84 µm footers and 1.47 with a 0.84 µm tail, hand runs). The step follows I/gm of the input devices, which rises with temperature, and every trim unit that a MOS gate can make (nfet, low-threshold nfet, pfet) gains capacitance with temperature too. Low-threshold units narrowed the spread from 1.31 to 1.28, and the extracted group's wiring on OUTP and OUTN (24.7 fF each) no longer has the 15 fF of trim wiring of the old array. The range is kept, and the residual offset stays open in signoff/pending.
 
 Cell delay timed through the common-mode fall
    comparator_block timed CLKC to the losing output through vdd/2, which both outputs cross within 10 ps while they have not yet split. It now times CLKC to the instant when OUTP - OUTN reaches vdd/2, and that figure is 1.166 ns at ss_hot against the cell's own limit of 1.1 ns (open in signoff/pending).
@@ -121,7 +121,7 @@ MSB trial at ss_hot (open)
    The same hand run (schematic) shows the MSB trial still 4 mV from its final level when the first decision starts at ss_hot, about half an LSB at the top plates. It is a fixed error on the MSB decision alone, so it moves only the transition at mid-scale. The eight DC inputs lie at least 0.11 LSB from a transition and do not show it, and no bench measures it yet.
 
 Kickback (open)
-   The top plates swing by 18.5 mV (ss_cold) to 54.2 mV (ff_hot) during one decision at 2 mV (kickback in the CI run of commit 4ed564f, extracted core), against the stretch row's 3.9 mV. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
+   The top plates swing by 22.8 mV (ss_cold) to 62.5 mV (ff_hot) during one decision at 2 mV (kickback in the CI run of commit 40cdf91, extracted group), against the stretch row's 3.9 mV. Six input devices a side of 4/0.35 couple the latch's swing into the top plate, and nothing isolates them yet.
 
 Layout
 ------
@@ -185,7 +185,7 @@ Constraints on missing ports
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once, outside CI, at the crossings of the specification's ranges that the four corners leave out: ss at -40 °C (ss_cold), ff at 85 °C and 1.62 V (ff_hot_1v62), ss at -40 °C and 1.62 V with resistors and capacitors low (ss_cold_passives_low), and ff at 85 °C and 1.98 V with resistors and capacitors high (ff_hot_passives_high). The comparator, trim array and CLK1 generator were extracted, and the kickback runs already had the DAC drivers of the section below. Every binding row held, so no case was added to the project's corners.
+``make crossings`` ran each block's shortest bench once, outside CI, before the comparator group was drawn and its benches moved onto the floating top plates (it has not been rerun since), at the crossings of the specification's ranges that the four corners leave out: ss at -40 °C (ss_cold), ff at 85 °C and 1.62 V (ff_hot_1v62), ss at -40 °C and 1.62 V with resistors and capacitors low (ss_cold_passives_low), and ff at 85 °C and 1.98 V with resistors and capacitors high (ff_hot_passives_high). The comparator, trim array and CLK1 generator were extracted, and the kickback runs already had the DAC drivers of the section below. Every binding row held, so no case was added to the project's corners.
 
 .. list-table::
    :header-rows: 1

@@ -152,3 +152,8 @@ The plan was reviewed against the specification before any design work, by readi
      - Medium
      - Each side's main device is two halves of 2/0.35, crossed in a quad at the centre of the array, with the branches half a pitch further out.
      - LVS of signoff/comparator.toml with four separate halves; the layout's own offset, from the layout and its mirror image, fell from +0.56 to +0.08 mV at tt (hand runs).
+   * - H1
+     - README and datasheet gave an earlier design's figures and called the failing residual offset met.
+     - Medium
+     - Both give commit 40cdf91's CI run, state both residual rows missed, and refer offsets to the converter's input.
+     - Figures read against that run.

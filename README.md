@@ -20,40 +20,47 @@ The converter runs from 1.62 to 1.98 V over -40 to 85 °C. A 125 MHz clock gives
 
 ## Results
 
-The figures below come from `signoff run signoff/mayarc.toml` in the CI run of commit dfbc115. The comparator, trim array and CLK1 generator were simulated from their extracted layouts (capacitance only, with the routes between them from netlist/comparator_wires.spice), and the sampler, DAC, clock generator and SR latch from their schematics. The transistor rows gave the same figures as the CI runs of commits 4ed564f and c3f7769. The schematic column repeats the CI run of commit 5e97607, before the three cells were drawn, when their schematics carried estimated wire loads. Margins are taken against the limit. The datasheet (doc/datasheet.rst) gives every row at each corner.
+The figures below come from `signoff run signoff/mayarc.toml` in `.ci/run` of commit 40cdf91 on a clean clone. The comparator, its CLK1 generator, trim array and SR latch form one drawn group, simulated from its extracted layout with the routes between the four cells (capacitance only), and the sampler, DAC and clock generator from their schematics. The comparator rows are benched on the converter's own floating top plates: the sampler and clock generator precharge and release them, the trial level is applied on their bottom plates, and the core's loads sit on CLKC and DECISION. The comparator's offset, the trim range and the residual offset are referred to the converter's differential input, the trial level on the bottom plates. At the comparator's own inputs, the top plates, the same thresholds are smaller by the plates' attenuation. Margins are taken against the limit. The datasheet (doc/datasheet.rst) gives every row at each corner.
 
-| Row | Limit | Worst | Where | Margin | Source | Schematic, worst | Status |
-|---|---|---|---|---|---|---|---|
-| Comparator delay at 2 mV, CLKC to DECISION, both signs, trim codes -16, -1, 0, +15 | at most 1.5 ns | 1.480 ns | ss_hot | 1.3 % | extracted | 1.087 ns (ss_hot) | met |
-| Same delay, stretch | at most 1.0 ns | 1.480 ns | ss_hot | | extracted | 1.087 ns (ss_hot) | missed |
-| Offset sigma at trim code 0, 1.62 V, 30 samples | at most 7 mV | 3.89 mV | ff_hot | 44 % | extracted | 2.91 mV (ss_cold) | met |
-| Trim range, smaller of the offsets at +15 and -16 | at least 30 mV | 30.46 mV | ss_cold | 1.5 % | extracted | 33.6 mV (ss_cold) | met |
-| Residual offset after the trim procedure, 1.62 V, 20 samples | at most 2 mV | 1.922 mV | tt, ff_hot | 3.9 % | extracted | 1.672 mV (ss_hot) | met |
-| Peak kickback on the top plates, stretch | below 3.9 mV | 54.2 mV | ff_hot | | extracted | 52.8 mV (ff_hot) | missed |
-| Eight DC inputs after trim, typical | within 1 LSB | 1 LSB | tt | 0 | extracted | 1 LSB (tt) | met |
-| Eight DC inputs after trim, every corner | within 1 LSB | 1 LSB | tt, ss_cold, ff_hot | 0 | extracted | 1 LSB | met |
-| Current of VDDA, VREFP, VREFN and VCM at 12.5 MS/s | at most 280 µA | 196.5 µA | tt | 30 % | extracted | 177.2 µA (tt) | met |
-| SNDR at -0.5 dBFS near Nyquist, 5 samples | at least 46 dB | 49.20 dB | ss_cold, sample 2 | 3.2 dB | model | | met |
-| Model against transistors, eight DC inputs | within 1 LSB | 1 LSB | tt | 0 | model and extracted | | met |
-| SAR logic bench, failed checks of 2048 conversions | 0 | 0 | | | model and RTL | | met |
-| SAR logic reset test, unknown outputs | 0 | 0 | | | RTL in Icarus | | met |
-| Setup slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate | at least 0 | 0.073 ns | slow | | flow | | met |
-| Hold slack, same corners | at least 0 | 0.303 ns | fast | | flow | | met |
-| Detailed-route violations of the SAR logic | 0 | 0 | | | flow | | met |
-| Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 1.828 mV | tt, ff_hot | 8.6 % | extracted | 1.859 mV (ff_hot) | met |
-| Threshold shift with the previous decision on floating top plates (own row) | at most 0.5 mV | 0.188 mV | ss_hot | 62 % | extracted | | met |
-
-Each DC input that reads one code off lies within 0.15 LSB of its transition, inside the residual offset of the trim. The comparator's input noise used by the trim benches and the model is a .noise estimate on the extracted comparator at 1.62 V (0.16 mV at ss_cold to 0.26 mV at ff_hot), not a transient noise simulation. The delay, the range and the residual offset meet their limits by less than the 20 % that the design aims at, for the reasons in the design notes (Trim window, and Winning output below the latch threshold at ss_hot). `signoff run --release` gave SIGNOFF PASS on each configuration: on signoff/mayarc.toml at commit dfbc115, with the same figures as its CI run, and on the three drawn cells' configurations at commit 73006df. On 64 conversions of a sine near Nyquist at tt, the transistor converter with the extracted core gave 48.82 dB and the model 49.15 dB on the same input and seed (`make sndr-transistor`, sources of commit 73006df).
-
-Each drawn cell has its own configuration, whose row judges the cell alone on its extracted netlist, in the same CI run:
-
-| Cell | Area | Wiring | Own row | Limit | Worst |
+| Row | Limit | Worst | Where | Margin | Status |
 |---|---|---|---|---|---|
-| comparator | 495.0 µm² | 98.1 fF | CLKC to the losing output at 2 mV from the threshold, with its loads | at most 1.1 ns | 0.859 ns (ss_hot) |
-| trim_array | 900.5 µm² | 202.0 fF | largest distance of one code step from the mean step | at most 0.25 steps | 0.0001 steps |
-| clk1_gen | 535.1 µm² | 37.8 fF | CLK1 pulse width with the ten footers as load | 0.6 to 1.6 ns | 0.88 to 1.46 ns |
+| Comparator delay at 2 mV, CLKC to DECISION, both signs, trim codes -16, -1, 0, +15 | at most 1.5 ns | 1.459 ns | ss_cold | 2.7 % | met |
+| Same delay, stretch | at most 1.0 ns | 1.459 ns | ss_cold | | missed |
+| Offset sigma at trim code 0, 1.62 V, 30 samples | at most 7 mV | 3.49 mV | ff_hot | 50 % | met |
+| Trim range, smaller of the offsets at +15 and -16 | at least 30 mV | 31.49 mV | ss_cold | 5.0 % | met |
+| Residual offset after the trim procedure, 1.62 V, 20 samples | at most 2 mV | 2.328 mV | ss_hot, sample 15 | | missed (signoff/pending) |
+| Peak kickback on the top plates, stretch | below 3.9 mV | 62.5 mV | ff_hot | | missed |
+| Eight DC inputs after trim, typical | within 1 LSB | 1 LSB | tt | 0 | met |
+| Eight DC inputs after trim, every corner | within 1 LSB | 1 LSB | every corner | 0 | met |
+| Current of VDDA, VREFP, VREFN and VCM at 12.5 MS/s | at most 280 µA | 204.3 µA | tt | 27 % | met |
+| SNDR at -0.5 dBFS near Nyquist, 5 samples (model) | at least 46 dB | 49.23 dB | ss_cold, sample 4 | 3.2 dB | met |
+| Model against transistors, eight DC inputs | within 1 LSB | 1 LSB | ss_cold, ss_hot, ff_hot | 0 | met |
+| SAR logic bench, failed checks of 2048 conversions | 0 | 0 | | | met |
+| SAR logic reset test, unknown outputs | 0 | 0 | | | met |
+| Setup slack, ss_100C_1v60 and ff_n40C_1v95, 5 % derate (flow) | at least 0 | 0.073 ns | slow | | met |
+| Hold slack, same corners (flow) | at least 0 | 0.303 ns | fast | | met |
+| Detailed-route violations of the SAR logic (flow) | 0 | 0 | | | met |
+| Residual offset with half the estimated noise, 5 samples (own row) | at most 2 mV | 2.297 mV | ff_hot, sample 1 | | missed (signoff/pending) |
+| Threshold shift with the previous decision on floating top plates (own row) | at most 0.5 mV | 0.125 mV | ss_hot | 75 % | met |
+| First decision after the idle reset against the steady threshold, codes -16, 0, +15 (own row) | at most 0.3 mV | 0.211 mV | tt, ff_hot | 30 % | met |
+| Trim session's thresholds at codes -1, 0, +1 on half its 25 ps step (own row) | at most 0.05 mV | 0.031 mV | tt | 37 % | met |
 
-![comparator](doc/layout_comparator.png) ![trim array](doc/layout_trim_array.png) ![CLK1 generator](doc/layout_clk1_gen.png)
+Both residual offset rows fail and stand in signoff/pending. After the trim procedure the residual reaches 2.328 mV at ss_hot (2 of 20 samples above 2 mV) and 2.078 mV at tt (1 of 20), and 2.297 mV at ff_hot with half the estimated noise. The trim step at 1.62 V spreads by 1.41 from ss_cold (2.06 mV) to ss_hot (2.90 mV), while the range at ss_cold and a residual of 2 mV leave room for about 1.25. An unresolved search, whose two codes both saturate, keeps a code up to about 0.8 of a step from balance. A faster comparator widens the spread, and the range at ss_cold cannot give up step for it (design notes, Delay on the converter's top plates, Trim window on the floating plates). The DC inputs that read one code off lie within 0.15 LSB of their transition, except +950 mV at ss_cold, which reads 250 at 0.40 LSB from that code's transition. There the comparator's kick on the top plates, recovering through the DAC drivers, reads inputs near the top one high (signoff/pending, converter_gain). The comparator's input noise used by the trim benches and the model is a .noise estimate on the extracted group at 1.62 V (0.16 mV at ss_cold to 0.26 mV at ff_hot), not a transient noise simulation. On 64 conversions of a sine near Nyquist at tt, the transistor converter gave 48.82 dB and the model 49.15 dB on the same input and seed (`make sndr-transistor`, sources of commit 73006df, before the comparator group was drawn whole). It has not been run on the current group.
+
+Each drawn cell and the group have a configuration of their own, whose row judges the cell alone on its extracted netlist, in the same run:
+
+| Cell | Area | Wiring | Own row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| comparator_group | 4917.7 µm² | 297.4 fF | CLKC to DECISION at 2 mV, code 0, with the core's loads | at most 1.5 ns | 0.863 | 1.271 | 1.316 | 0.633 |
+| comparator | 528.3 µm² | 105.7 fF | CLKC to OUTP - OUTN reaching vdd/2 at 2 mV, with CLK1, the trim array, the SR latch's inputs and estimated routes as loads | at most 1.1 ns | 0.749 | 1.052 | 1.166 (missed, signoff/pending) | 0.621 |
+| trim_array | 791.4 µm² | 123.8 fF | largest distance of one code step from the mean step | at most 0.25 steps | 0.00008 | 0.00011 | 0.00006 | 0.00006 |
+| clk1_gen | 535.1 µm² | 39.9 fF | CLK1 pulse width with the ten footers as load | 0.6 to 1.6 ns | 0.836 | 1.163 | 1.096 | 0.672 |
+
+The SR latch is drawn (56.8 µm², the bounding box of its layout) and has no configuration of its own. It is checked inside the group, whose DRC, LVS and extraction hold it.
+
+In that run the configurations of the group, the trim array and the CLK1 generator gave SIGNOFF PASS, with DRC, LVS, extraction and the group's planted layout fault caught. signoff/mayarc.toml and signoff/comparator.toml gave SIGNOFF OPEN, with only the items of signoff/pending failing and every planted fault caught. `signoff run --release` was not run, since it allows no open item.
+
+![comparator group](doc/layout_comparator_group.png)
 
 ## Ports
 
@@ -90,7 +97,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command, read
 | `make sndr-transistor` | 64 conversions of a sine near Nyquist on the transistor converter at typical, beside the model on the same input and seed, outside CI (about 30 CPU-minutes) |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive ranges, outside CI (design notes, Crossings) |
 
-A whole `make check` took 47 minutes (2802 s) on 8 cores in the CI run of commit 2f3e28c, against the 30 minutes that the specification aims at, so the item stands in signoff/pending. The four configurations ran side by side, and the converter's configuration took 39 minutes for its rows and 7 for its three faults, while the three drawn cells' configurations took about a minute each beside it. Its benches took 304 minutes summed over the wall time of their single-thread runs, read from the time stamps of each run's command line and log: trim_search 161 (80 searches), comparator_offset 40 (120 samples), trim_search_half_noise 28 (10 searches), model_sndr 19 (20 characterisations and model runs), adc_dc 16 (4 runs), model_agreement 14 (4 runs), comparator_delay 11, kickback_history 6.2, trim_range 4.3, adc_current 2.5, sar_flow 1.1, kickback 0.6 and sar_logic 0.1. The CI run of commit dfbc115 took 55 minutes while other simulations shared the machine, and the same benches took 280 minutes in the CI run of commit c3f7769, before the model and the flow, when make check took 39 minutes with the configurations run one after another. Starting the residual offset's bisection at ±8 mV, on the same grid, saved about 9 of the trim searches' minutes and gave the same residual at every sample.
+The whole `.ci/run` of commit 40cdf91 on a clean clone with an empty HOME took 637 CPU-minutes (37,994 s user and 214 s system, as `time` prints them) and 88 minutes of wall time on 8 cores, against the 200 CPU-minutes that a 2-core machine can finish in two hours, so the item stands in signoff/pending (ci_time). Its benches ran 617 minutes summed over the wall time of their single-thread runs side by side, read from the time stamps of each run's command line and last file: trim_search 407 (80 searches), trim_search_half_noise 66 (10), adc_dc 44 (4, each with its own search), model_agreement 22, first_decision 17, comparator_offset 17 (120 samples), model_sndr 17, kickback_history 10, comparator_delay 5.5, adc_current 2.8, trim_range 2.6, time_step 2.3, sar_flow 1.6, kickback 0.8 and sar_logic 0.3. Every decision runs on the converter's floating front end with 25 ps steps (time_step), and an unresolved search counts 256 decisions at each of its two codes (design notes, Reset costs more than the decisions).
 
 `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which CI prints.
 
